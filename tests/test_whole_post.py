@@ -1,0 +1,65 @@
+# ==============================================================================
+# test_whole_post.py   whole-run post-processing on a synthetic run
+# ==============================================================================
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import synthetic
+from amants.codes import recombine
+from amants.residue import residue_lsb
+from amants.spectrum import sndr_db
+
+SCRIPT = Path(__file__).parent.parent / "benches" / "whole_post.py"
+
+
+def figures(folder):
+    result = subprocess.run([sys.executable, SCRIPT, folder], capture_output=True, text=True)
+    values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result.returncode, {key: float(value) for key, value in values.items()}, result.stderr
+
+
+def test_figures_of_the_ideal_run(tmp_path):
+    record = synthetic.whole_run(tmp_path / "whole.raw", supply_ma=2.5)
+    code, values, _ = figures(tmp_path)
+    assert code == 0
+    expected = recombine(record["y1"][16:145], record["coarse"][16:145], record["fine"][16:145])
+    assert values["sndr_db"] == pytest.approx(sndr_db(expected, 5), abs=0.01)
+    assert values["sndr_db"] > 56
+    keys = ("w_before", "v1", "y1", "coarse", "fine")
+    assert values["residue_lsb"] == pytest.approx(residue_lsb(*(record[k][17:145] for k in keys)), abs=1e-3)
+    assert values["residue_lsb"] <= 0.5 + 1e-3
+    assert values["power_mw"] == pytest.approx(1.8 * 2.5, rel=1e-6)
+
+
+def test_capture_on_the_wrong_edge_shows(tmp_path):
+    synthetic.whole_run(tmp_path / "whole.raw")
+    raw = tmp_path / "whole.raw"
+    from amants.rawfile import read
+    data = read(raw)
+    data["v(p1d)"] = 1.8 - data["v(p1d)"]
+    names = list(data)
+    synthetic.write_raw(raw, np.column_stack([data[n] for n in names]), names)
+    code, values, _ = figures(tmp_path)
+    assert code == 0
+    assert values["sndr_db"] < 45 or values["residue_lsb"] > 1
+
+
+def test_missing_vector_fails(tmp_path):
+    synthetic.whole_run(tmp_path / "whole.raw")
+    from amants.rawfile import read
+    data = read(tmp_path / "whole.raw")
+    del data["v(f7)"]
+    names = list(data)
+    synthetic.write_raw(tmp_path / "whole.raw", np.column_stack([data[n] for n in names]), names)
+    code, _, error = figures(tmp_path)
+    assert code != 0 and "v(f7)" in error
+
+
+def test_missing_rawfile_fails(tmp_path):
+    code, values, _ = figures(tmp_path)
+    assert code != 0 and not values
