@@ -66,7 +66,7 @@ set num_threads=1
 save v(v1p) v(v1n) v(p2e) v(vdd_source)
 tran 0.05n 60n 0 0.2n
 let half = 0.5 * v(vdd_source)[0]
-meas tran tend when v(p2e)=$&half fall=1
+meas tran tend when v(p2e)=$&half fall=1 td=5n
 let v1 = v(v1p) - v(v1n)
 meas tran vstart find v1 at=20n
 meas tran vfast find v1 at=tend
@@ -76,7 +76,7 @@ alterparam tlow = 2.0u
 reset
 tran 0.05n 2.04u 0 2n
 let half = 0.5 * v(vdd_source)[0]
-meas tran tlong when v(p2e)=$&half fall=1
+meas tran tlong when v(p2e)=$&half fall=1 td=5n
 let v1 = v(v1p) - v(v1n)
 meas tran vslow find v1 at=tlong
 let error = 100 * abs($vfast - vslow) / abs(vslow - $vstart)

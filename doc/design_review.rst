@@ -1,0 +1,180 @@
+==================================
+Amants design review of the plan
+==================================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit existed. In the first review,
+concrete cases were worked through it by hand calculation and by stepping the
+plan's difference equations. The second review was done by reading alone.
+Every finding below comes with a failing case. The table gives the fix taken and the test or run that covers it.
+A covering run that does not exist yet is marked *to come*, and its part stands
+in ``signoff/pending``.
+
+2. Findings of the first review
+===============================
+
+The severities are those of the review: a fatal finding stops the converter
+from meeting its specification, a serious one costs a binding row, and a minor
+one is an error in the plan's text or budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Stage-2 capacitors of three unit sizes move 7 % apart between the
+       capacitor corners, so the two-step gain is 0.935 at ss and 1.075 at ff
+       and the coarse residue leaks 240 to 300 µV.
+     - fatal
+     - C1, Cf, the coarse segments and the fine DAC are all built from one
+       6.25 fF cell (``residue_mim8`` and ``residue_finebit``).
+     - Model SNDR at ss_hot, ss_cold and ff_cold, and a model case with the
+       unit ratio 7 % off that must fail the SNDR row (*to come*).
+   * - R2
+     - With thresholds up to ±0.7 V on the preamplifier, the outermost fine
+       comparator decides on its own offset at ss_cold and 1.62 V.
+     - fatal
+     - Every comparator subtracts its threshold on its input capacitors, so
+       the preamplifier works at its own bias.
+     - ``comp`` bench at the outermost fine threshold, 40 mismatch samples at
+       every corner; whole-circuit residue row.
+   * - R3
+     - Delayed phases overlapping the opposite phase short OTA1's output to
+       the references and crowbar VREFP to VREFN through the fine DAC.
+     - serious
+     - Rise-only delays, early phases P1E and P2E, 23.5 ns phases with 1.5 ns
+       gaps, the coarse decision in mid-P1.
+     - ``clocks`` bench printing the smallest gap at every corner (project
+       row ``clock_gap``); whole-circuit residue row.
+   * - R4
+     - Y1 leads F by a full period, so a single capture edge after SA pairs
+       Y1[n+1] with C[n] and F[n] and leaves E1 unscaled (about 37 dB).
+     - serious
+     - Y1D register at the P2 rise; Y1D, C and F captured at the P1D rise.
+     - Function rows of the whole bench; slip tests in
+       ``tests/test_codes.py``; a slip case in the logic bench (*to come*).
+   * - R5
+     - The distance between F and W at the fine strobe reads 0.5 LSB even
+       with OTA2 settling 5 % short.
+     - serious
+     - The residue figure compares F with W_ref, built from W and V1 at the
+       P1E fall and the ideal charge of the transfer.
+     - ``tests/test_residue.py`` (a 5 % transfer error must show); residue
+       row of the whole bench.
+   * - R6
+     - Two free-running loops that differ in one Q1 decision disagree by
+       1.6 V on that sample.
+     - serious
+     - The model replays the circuit's codes and input and compares u sample
+       by sample.
+     - Model agreement row and a replay test with a known gain error
+       (*to come*).
+   * - R7
+     - OTA2 with 55 dB of gain and a 40 MHz crossover leaves a 3.4 % transfer
+       error.
+     - serious
+     - A0 of at least 66 dB, crossover of at least 55 MHz, the whole of P2
+       for the transfer.
+     - ``stab`` bench (OTA2 margin in both phases); OTA2's settling in the
+       model at every corner (*to come*).
+   * - R8
+     - Comparator offsets of 15 mV add to the quantization error, which the
+       plan's budget left out.
+     - serious
+     - Budget rebalanced to 222 µV with distortion held to 80 µV.
+     - Model SNDR row with offsets drawn at σ = 15 mV from fixed seeds
+       (*to come*).
+   * - R9
+     - OTA1 with a 60 MHz crossover and 60° needs 24 ns to settle to 0.05 %,
+       more than the 20.8 ns left at ss_hot.
+     - serious
+     - OTA1 crossover of at least 90 MHz at ss_hot with its real load, phase
+       margin of 65° to 75°.
+     - ``settle`` bench at every corner.
+   * - R10
+     - OTA2's feedback factor is larger in P1 than in P2, so a loop checked
+       only in the transfer phase can lose 20° in the other.
+     - serious
+     - Stability is checked in both phases and each row takes the lower
+       figure.
+     - ``stab`` bench.
+   * - R11
+     - A 288-period whole run at 21 s a period takes 100 minutes, which CI
+       cannot afford.
+     - serious
+     - 16 warm-up periods from a settled state, a timed 10-period run of the
+       first netlist, bench minutes set to twice the measured run, planted
+       faults on short benches.
+     - The timing run recorded in the README; the whole bench's minutes.
+   * - R12
+     - The fine range absorbs 43.75 mV of threshold error at the comparators
+       that see V1, not 50 mV.
+     - minor
+     - None to the circuit; the true margin is stated.
+     - Model cases with ±50 mV on one Q1 and one coarse threshold
+       (*to come*).
+   * - R13
+     - A stray ±1 V term in the transfer equation would put W at 1.45 V.
+     - minor
+     - The transfer is W += 8 V1 − 3.2 Y1 − 0.4 (2C − 3).
+     - ``tests/test_residue.py``, one transfer worked by hand.
+   * - R14
+     - OTA1's leak is 0.61/A0, not 0.5/A0, and the transfer gain error had
+       no budget line.
+     - minor
+     - Budget lines corrected.
+     - Model SNDR row (*to come*).
+   * - R15
+     - The SNDR of a 128-sample record spreads from 56 to 71 dB with the
+       record's phase on an ideal modulator, so a 60 dB row would fail one
+       ideal run in five.
+     - serious
+     - Sine-fit and Hann estimator; function rows at 52 dB (tt) and 48 dB
+       (every corner); the binding SNDR is the model's.
+     - ``tests/test_spectrum.py`` and the ideal-spread test in
+       ``tests/test_codes.py``; function rows.
+
+3. Findings of the second review
+================================
+
+The cases of the second review came from reading the plan and the
+specification, with nothing simulated. Each was then checked against the
+circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - At −3 dBFS a −66 dBc third harmonic from the input switch and OTA1 is
+       200 µV against the 80 µV budget. A model without signal-path
+       nonlinearity still reports 65.7 dB where the true figure is 62.9 dB,
+       and no other row catches it.
+     - serious
+     - The model must take the extracted integrator's transfer error against
+       input and output level at each corner, and use a tone below 400 kHz so
+       that the third harmonic falls in band.
+     - Not built yet: the rule is part of the model's entry in
+       ``signoff/pending``.
+   * - S2
+     - A common-mode injection at FB only reaches the tail of the input pair.
+       The CMFB loop stays closed inside the OTA, so a CMFB loop with 20° of
+       margin would pass the 45° rows.
+     - serious
+     - The OTA brings out its CMFB control output (CMO) and the controlled
+       gates (CMI) as ports, joined one level up in the integrator's and
+       residue's callers.
+     - ``stab`` bench, injecting between CMO and CMI for ``cm1_pm_deg`` and
+       ``cm2_pm_deg``.
