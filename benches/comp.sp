@@ -61,11 +61,11 @@ XDUT vddc 0 tp7 tm7 wp wn p1 p1b p1e p1eb p2 p2b sa vcm vbn q qb comparator
 set num_threads=1
 save v(q) v(qb) v(sa) v(vdd) i(vdut)
 
-* binary search for the trip point over +-64 mV, one decision a run
-set lo = 0.636
-set hi = 0.764
+* binary search for the trip point over +-200 mV, one decision a run
+set lo = 0.5
+set hi = 0.9
 let k = 0
-while k < 10
+while k < 12
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
   alterparam vw = $mid

@@ -2,7 +2,8 @@ Amants integrator settling of a full-scale step
 * ------------------------------------------------------------------------------
 * Integrator with its real clock generator and loads (residue, flash). Cs takes
 * +0.8 V in P1 and the DAC subtracts -VREF in P2, so V1 steps from -0.4 V to
-* +0.4 V. The same run with a 2 us P2 is the settled reference.
+* +0.4 V. The same run with a 2 us P2 is the settled reference. V1 is read as
+* P2E starts to fall, before the switch edge disturbs it.
 * ------------------------------------------------------------------------------
 .include cells/integrator.spice
 .include cells/residue.spice
@@ -58,15 +59,25 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14
 + flash
 
+* settled state; the CMFB control starts at the OTA's bias reference
+.param cm_start = 0.75
 .ic v(v1p)=0.7 v(v1n)=1.1 v(wp)=0.9 v(wn)=0.9
 + v(xint.sump)=0.6 v(xint.sumn)=0.6 v(xres.sump)=0.6 v(xres.sumn)=0.6
++ v(cm1)={cm_start} v(cm2)={cm_start}
+
+* KLU roughly halves the transient time of this netlist
+.option klu
 
 .control
 set num_threads=1
+op
+let reference = v(io1)
+alterparam cm_start = $&reference
+reset
 save v(v1p) v(v1n) v(p2e) v(vdd_source)
 tran 0.05n 60n 0 0.2n
-let half = 0.5 * v(vdd_source)[0]
-meas tran tend when v(p2e)=$&half fall=1 td=5n
+let edge = 0.9 * v(vdd_source)[0]
+meas tran tend when v(p2e)=$&edge fall=1 td=5n
 let v1 = v(v1p) - v(v1n)
 meas tran vstart find v1 at=20n
 meas tran vfast find v1 at=tend
@@ -75,8 +86,8 @@ set vfast = $&vfast
 alterparam tlow = 2.0u
 reset
 tran 0.05n 2.04u 0 2n
-let half = 0.5 * v(vdd_source)[0]
-meas tran tlong when v(p2e)=$&half fall=1 td=5n
+let edge = 0.9 * v(vdd_source)[0]
+meas tran tlong when v(p2e)=$&edge fall=1 td=5n
 let v1 = v(v1p) - v(v1n)
 meas tran vslow find v1 at=tlong
 let error = 100 * abs($vfast - vslow) / abs(vslow - $vstart)

@@ -42,15 +42,15 @@ XFLASHa vdd 0 vrefp vrefn vcm vbna v1pa v1na wpa wna
 + fa_0 fa_1 fa_2 fa_3 fa_4 fa_5 fa_6 fa_7 fa_8 fa_9 fa_10 fa_11 fa_12 fa_13 fa_14
 + fba_0 fba_1 fba_2 fba_3 fba_4 fba_5 fba_6 fba_7 fba_8 fba_9 fba_10 fba_11 fba_12 fba_13 fba_14
 + flash
-* DC paths for the operating point, noiseless and below 10 Hz
+* DC paths for the operating point, noiseless and below 200 Hz
 RS1Pa xinta.sumn vcmi 1e9 noisy=0
 RS1Na xinta.sump vcmi 1e9 noisy=0
-RF1Pa xinta.sumn fb1pa 1e12 noisy=0
-RF1Na xinta.sump fb1na 1e12 noisy=0
+RF1Pa xinta.sumn fb1pa 1e11 noisy=0
+RF1Na xinta.sump fb1na 1e11 noisy=0
 RS2Pa xresa.sumn vcmi 1e9 noisy=0
 RS2Na xresa.sump vcmi 1e9 noisy=0
-RF2Pa xresa.sumn fb2pa 1e12 noisy=0
-RF2Na xresa.sump fb2na 1e12 noisy=0
+RF2Pa xresa.sumn fb2pa 1e11 noisy=0
+RF2Na xresa.sump fb2na 1e11 noisy=0
 B1CMa s1a 0 v = 0.5 * (v(v1pa) + v(v1na)) - 0.9 + v(io1a)
 R1CMa s1a cm1oa 1e8 noisy=0
 B2CMa s2a 0 v = 0.5 * (v(wpa) + v(wna)) - 0.9 + v(io2a)
@@ -76,19 +76,28 @@ XFLASHb vdd 0 vrefp vrefn vcm vbnb v1pb v1nb wpb wnb
 + fb_0 fb_1 fb_2 fb_3 fb_4 fb_5 fb_6 fb_7 fb_8 fb_9 fb_10 fb_11 fb_12 fb_13 fb_14
 + fbb_0 fbb_1 fbb_2 fbb_3 fbb_4 fbb_5 fbb_6 fbb_7 fbb_8 fbb_9 fbb_10 fbb_11 fbb_12 fbb_13 fbb_14
 + flash
-* DC paths for the operating point, noiseless and below 10 Hz
+* DC paths for the operating point, noiseless and below 200 Hz
 RS1Pb xintb.sumn vcmi 1e9 noisy=0
 RS1Nb xintb.sump vcmi 1e9 noisy=0
-RF1Pb xintb.sumn fb1pb 1e12 noisy=0
-RF1Nb xintb.sump fb1nb 1e12 noisy=0
+RF1Pb xintb.sumn fb1pb 1e11 noisy=0
+RF1Nb xintb.sump fb1nb 1e11 noisy=0
 RS2Pb xresb.sumn vcmi 1e9 noisy=0
 RS2Nb xresb.sump vcmi 1e9 noisy=0
-RF2Pb xresb.sumn fb2pb 1e12 noisy=0
-RF2Nb xresb.sump fb2nb 1e12 noisy=0
+RF2Pb xresb.sumn fb2pb 1e11 noisy=0
+RF2Nb xresb.sump fb2nb 1e11 noisy=0
 B1CMb s1b 0 v = 0.5 * (v(v1pb) + v(v1nb)) - 0.9 + v(io1b)
 R1CMb s1b cm1ob 1e8 noisy=0
 B2CMb s2b 0 v = 0.5 * (v(wpb) + v(wnb)) - 0.9 + v(io2b)
 R2CMb s2b cm2ob 1e8 noisy=0
+
+* guide the operating point to the working state; at ff_cold the static P2
+* point otherwise settles with the input pairs off and the outputs at VDD
+.nodeset v(v1pa)=0.9 v(v1na)=0.9 v(wpa)=0.9 v(wna)=0.9
++ v(xinta.sump)=0.6 v(xinta.sumn)=0.6 v(xresa.sump)=0.6 v(xresa.sumn)=0.6
++ v(cm1oa)=0.72 v(cm2oa)=0.72 v(cm1ia)=0.72 v(cm2ia)=0.72
+.nodeset v(v1pb)=0.9 v(v1nb)=0.9 v(wpb)=0.9 v(wnb)=0.9
++ v(xintb.sump)=0.6 v(xintb.sumn)=0.6 v(xresb.sump)=0.6 v(xresb.sumn)=0.6
++ v(cm1ob)=0.72 v(cm2ob)=0.72 v(cm1ib)=0.72 v(cm2ib)=0.72
 
 * copy a: voltage injection
 VD1Pa fb1pa v1pa dc 0 ac 1
@@ -118,6 +127,8 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * P2
 * ------------------------------------------------------------------------------
+op
+print v(v1pa) v(v1na) v(wpa) v(wna) v(cm1oa) v(cm2oa) v(xinta.sumn) v(xresa.sumn)
 ac dec 40 1k 10g
 let va1 = (v(fb1pa) - v(fb1na)) / 2
 let ia1 = (i(vd1pa) - i(vd1na)) / 2
@@ -172,6 +183,8 @@ set cm2_P2 = $&pm
 * P1
 * ------------------------------------------------------------------------------
 alter vph dc = 0
+op
+print v(v1pa) v(v1na) v(wpa) v(wna) v(cm1oa) v(cm2oa) v(xinta.sumn) v(xresa.sumn)
 ac dec 40 1k 10g
 let va1 = (v(fb1pa) - v(fb1na)) / 2
 let ia1 = (i(vd1pa) - i(vd1na)) / 2
@@ -225,19 +238,19 @@ set cm2_P1 = $&pm
 * lower of the two phases
 let a = $ota1_P2
 let b = $ota1_P1
-let lower = a * (a <= b) + b * (b < a)
+let lower = a * (a le b) + b * (b lt a)
 echo "ota1_pm_deg = $&lower"
 let a = $ota2_P2
 let b = $ota2_P1
-let lower = a * (a <= b) + b * (b < a)
+let lower = a * (a le b) + b * (b lt a)
 echo "ota2_pm_deg = $&lower"
 let a = $cm1_P2
 let b = $cm1_P1
-let lower = a * (a <= b) + b * (b < a)
+let lower = a * (a le b) + b * (b lt a)
 echo "cm1_pm_deg = $&lower"
 let a = $cm2_P2
 let b = $cm2_P1
-let lower = a * (a <= b) + b * (b < a)
+let lower = a * (a le b) + b * (b lt a)
 echo "cm2_pm_deg = $&lower"
 .endc
 .end

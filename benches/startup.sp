@@ -50,13 +50,16 @@ CLV1N v1n 0 60f
 CLWP wp 0 200f
 CLWN wn 0 200f
 
+* KLU roughly halves the transient time of this netlist
+.option klu
+
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(wp) v(wn) v(vcm_source)
 tran 0.2n 4u 0 2n
 let cm1 = abs(0.5 * (v(v1p) + v(v1n)) - 0.9)
 let cm2 = abs(0.5 * (v(wp) + v(wn)) - 0.9)
-let worst = cm1 * (cm1 >= cm2) + cm2 * (cm2 > cm1)
+let worst = cm1 * (cm1 ge cm2) + cm2 * (cm2 gt cm1)
 meas tran last_out when worst=0.02 fall=last
 meas tran final find worst at=4u
 let settle = 1e6 * last_out

@@ -65,18 +65,31 @@ CLf13 f13 0 5f
 CLf14 f14 0 5f
 CLp1d p1d 0 5f
 
-* settled state
+* Settled state. The CMFB control holds its level on capacitors, so the
+* operating point leaves it undefined; it starts at the OTA's bias reference,
+* where the loop rests with the outputs at VCM.
+.param cm_start = 0.75
 .ic v(xdut.v1p)=0.9 v(xdut.v1n)=0.9 v(xdut.wp)=0.9 v(xdut.wn)=0.9
 + v(xdut.xint.sump)=0.6 v(xdut.xint.sumn)=0.6 v(xdut.xres.sump)=0.6 v(xdut.xres.sumn)=0.6
++ v(xdut.cm1)={cm_start} v(xdut.cm2)={cm_start}
+
+* KLU roughly halves the transient time of this netlist
+.option klu
 
 .control
 set num_threads=1
 set filetype=binary
+op
+let reference = v(xdut.io1)
+alterparam cm_start = $&reference
+reset
 save v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vcmi_source)
 save i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi)
 save v(p1d) v(xdut.p1e) v(y1d1) v(y1d0) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14)
 save v(xdut.v1p) v(xdut.v1n) v(xdut.wp) v(xdut.wn)
-tran 0.1n 7.3u 0 1n
+* A 0.2 ns step limit: at 1 ns the simulator stepped across a strobe edge
+* and left StrongARMs falsely metastable.
+tran 0.1n 7.3u 0 0.2n
 write whole.raw
 .endc
 .end

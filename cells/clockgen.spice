@@ -34,8 +34,15 @@ XND1  rcd1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XRS1  p1_p rcs1      VSS sky130_fd_pr__res_high_po_0p35 l=145
 XCS1  rcs1 VSS       sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XNS1  rcs1 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrd1  rcd1           VSS VSS VDD VDD rcd1_n  sky130_fd_sc_hd__inv_1
-Xrs1  rcs1           VSS VSS VDD VDD rcs1_n  sky130_fd_sc_hd__inv_1
+
+* Three inverters square each ramp. With one, SB rose over 1.5 ns and the
+* coarse StrongARMs regenerated too slowly to decide reliably.
+Xrd1  rcd1           VSS VSS VDD VDD rcd1_a  sky130_fd_sc_hd__inv_1
+Xrd2  rcd1_a         VSS VSS VDD VDD rcd1_b  sky130_fd_sc_hd__inv_1
+Xrd3  rcd1_b         VSS VSS VDD VDD rcd1_n  sky130_fd_sc_hd__inv_1
+Xrs1  rcs1           VSS VSS VDD VDD rcs1_a  sky130_fd_sc_hd__inv_1
+Xrs2  rcs1_a         VSS VSS VDD VDD rcs1_b  sky130_fd_sc_hd__inv_1
+Xrs3  rcs1_b         VSS VSS VDD VDD rcs1_n  sky130_fd_sc_hd__inv_1
 
 * P1D rises late and falls with P1; SB rises mid-P1, falls at the next P1 rise
 Xp1d  p1_n rcd1_n    VSS VSS VDD VDD p1d_p   sky130_fd_sc_hd__nor2_1
@@ -50,7 +57,7 @@ Xo1e  p1e_m          VSS VSS VDD VDD P1E     sky130_fd_sc_hd__inv_4
 Xo1eb p1e_p          VSS VSS VDD VDD P1EB    sky130_fd_sc_hd__inv_4
 Xo1d  p1d_n          VSS VSS VDD VDD P1D     sky130_fd_sc_hd__inv_4
 Xo1db p1d_p          VSS VSS VDD VDD P1DB    sky130_fd_sc_hd__inv_2
-Xosb  sb_n           VSS VSS VDD VDD SB      sky130_fd_sc_hd__inv_2
+Xosb  sb_n           VSS VSS VDD VDD SB      sky130_fd_sc_hd__inv_4
 
 * ------------------------------------------------------------------------------
 * Phase 2

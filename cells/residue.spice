@@ -21,6 +21,8 @@ CBOT BOT VSS 4f
 * ------------------------------------------------------------------------------
 * One fine DAC bit, both sides: reset to VCM in P2, +-VREF in P1D
 * ------------------------------------------------------------------------------
+* Every pair that passes V1, W or VCM is low-Vt: at ss, -40 C and 1.62 V a
+* regular-Vt pair passing 0.9 V is nearly off.
 .subckt residue_finebit TOPP TOPN VDD VSS VREFP VREFN VCM P2 P2B FU FUB FD FDB
 XCP TOPP BP sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62
 XCN TOPN BN sky130_fd_pr__cap_mim_m3_1 w=1.62 l=1.62
@@ -31,14 +33,14 @@ CBN BN VSS 0.5f
 * P side: up on FU, down on FD
 XPU BP FUB VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD BP FD VREFN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPRN BP P2 VCM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPRP BP P2B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPRN BP P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPRP BP P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N side: the opposite references
 XNU BN FDB VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND BN FU VREFN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNRN BN P2 VCM VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNRP BN P2B VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNRN BN P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNRP BN P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends residue_finebit
 
 * ------------------------------------------------------------------------------
@@ -49,10 +51,10 @@ XCP TOPP BP VSS residue_mim8
 XCN TOPN BN VSS residue_mim8
 
 * V1 sampling
-XSPN BP P1 V1P VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPP BP P1B V1P VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSNN BN P1 V1N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNP BN P1B V1N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPN BP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPP BP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNN BN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNP BN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coarse bit
 XPU BP CUB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,19 +94,19 @@ XYN7 T1N BYN VSS residue_mim8
 XYN8 T1N BYN VSS residue_mim8
 
 * Y1 part: V1 in P1
-XYSPN BYP P1 V1P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYSPP BYP P1B V1P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XYSNN BYN P1 V1N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYSNP BYN P1B V1N VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XYSPN BYP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYSPP BYP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XYSNN BYN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYSNP BYN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Y1 part: three-level DAC in P2
 XYPU BYP YPB VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XYPZN BYP YZ VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYPZP BYP YZB VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XYPZN BYP YZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYPZP BYP YZB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XYPD BYP YN VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XYNU BYN YNB VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XYNZN BYN YZ VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYNZP BYN YZB VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XYNZN BYN YZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XYNZP BYN YZB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XYND BYN YP VREFN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * C1, coarse part: 3 segments of 8 units
@@ -123,14 +125,14 @@ XZN2 T1N BZN VSS residue_mim8
 XZN3 T1N BZN VSS residue_mim8
 XZN4 T1N BZN VSS residue_mim8
 XZN5 T1N BZN VSS residue_mim8
-XZSPN BZP P1 V1P VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZSPP BZP P1B V1P VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XZSNN BZN P1 V1N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZSNP BZN P1B V1N VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XZRPN BZP P2 VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZRPP BZP P2B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XZRNN BZN P2 VCM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZRNP BZN P2B VCM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XZSPN BZP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZSPP BZP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XZSNN BZN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZSNP BZN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XZRPN BZP P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZRPP BZP P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XZRNN BZN P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XZRNP BZN P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * C1 top plates: VCMI in P1E, summing node in P2E
 XT1RP T1P P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -171,6 +173,13 @@ CWSP SUMP VSS 5f
 CWSN SUMN VSS 5f
 CWTP T1P VSS 10f
 CWTN T1N VSS 10f
+
+* Output load for phase margin in P1: the fine-DAC phase has a feedback
+* factor near 0.5, and the loop crossed near 570 MHz with 54 degrees at
+* ss_cold. A load switched in for P1 alone was tried and its pair barely
+* conducts at ss_cold, so it is fixed; 0.3 pF a side.
+XCLP WP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XCLN WN VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 XOTA VDD VSS SUMP SUMN WP WN VCM IREF P1 P1B P2 P2B CMO CMI ota
 .ends residue

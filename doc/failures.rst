@@ -108,3 +108,104 @@ took two minutes and the whole modulator ran at several minutes a period. The
 loads are about 0.25 pF, so one inv_4 drives each phase, and P1D and SB are
 timed by one poly-resistor and MIM RC each, emptied in P2. The generator now
 holds 45 cells and the same bench runs in 8 s.
+
+3. Comparator, ladder and flash
+===============================
+
+3.1 Hysteresis from the SR latch
+--------------------------------
+With a NAND latch straight on the StrongARM outputs, Q stayed at 1 even 6 mV
+below the trip point, because the held state loaded the two outputs unequally.
+Inverters now buffer both outputs into the latch, so the load no longer
+depends on Q.
+
+3.2 Switches off at ss_cold
+---------------------------
+At 1.62 V and -40 °C a regular-Vt transmission gate passing 0.9 V measured
+about 1 MΩ, so the top plates never reset and decisions took the wrong sign.
+Every comparator switch is low-Vt.
+
+3.3 Charge from the tracking switches
+-------------------------------------
+The tracking switches open as the latch fires, and their signal-dependent
+charge lands on the floating gates, which gave about -6 mV of offset at
++0.7 V. Shrinking them halved it; the rest compresses the fine thresholds by
+about 1 %, well inside the range that the fine flash absorbs.
+
+3.4 Offset sigma of 7 mV at ff_cold
+-----------------------------------
+The 2/0.3 StrongARM pair and the 8/0.5 preamplifier pair set the offset.
+Enlarging them to 6/1 and 16/0.5 brought it to 4.8 mV.
+
+3.5 Decision not monotonic in the comparator bench
+--------------------------------------------------
+At ngspice's default tolerances the floating 0.9 V gates carried about 1 mV of
+numerical error, and the decision was not monotonic near the trip point. The
+bench runs at reltol = 1e-5 and vntol = 1e-8.
+
+3.6 Ladder too weak for the comparator kick
+-------------------------------------------
+At 20 µA the charge kick of 20 comparators at the start of P1 left 12 mV on the
+taps at the end of P1 and 27 mV at the coarse strobe, and a ramp gave five
+coarse errors. 500 ohm segments (100 µA) leave 0.16 mV and 3 mV, with no
+errors.
+
+3.7 Comparator bench blind beyond 64 mV
+---------------------------------------
+The offset search first spanned ±64 mV. A comparator with a larger offset
+read as -63.9 mV and the decision-time measure then failed. The search spans
+±200 mV.
+
+4. Assemblies
+=============
+
+4.1 CMFB control undefined at the start of a transient
+------------------------------------------------------
+The CMFB control holds its level on capacitors, so the operating point left it
+at 0.9 V instead of the bias reference near 0.72 V. The outputs fell to 0.1 V
+and took most of a microsecond to recover, and the first whole-modulator run
+gave bubbled fine codes. The transient benches start the control at the
+bias reference, read from an operating point.
+
+4.2 OTA1 and OTA2 margins low in P1
+-----------------------------------
+With their real loads, OTA1 crossed at 618 MHz with 41° in P1, where C1 sits
+behind its sampling switches, and OTA2 at 411 MHz with 56° in the fine-DAC
+phase, where its feedback factor is near 0.5 and no comparator loads W. OTA1
+got 1 pF a side on its outputs. OTA2 first got 0.6 pF a side switched onto W in
+P1 only, so that its transfer in P2 would keep its speed (see 4.3).
+
+4.3 Regular-Vt switches nearly off at ss_cold
+---------------------------------------------
+The P1 load switch of OTA2 and the switches that pass V1, W or VCM were
+regular-Vt pairs. At ss_cold and 1.62 V they barely conduct at 0.9 V, so OTA2's
+P1 margin did not move when its load was added (583 MHz, 44°). They are
+low-Vt pairs. Even low-Vt, the load switch left OTA2 at 566 MHz and 54° at
+ss_cold, so OTA2's load is a fixed 0.3 pF a side.
+
+4.4 Settling read on the switch edge
+------------------------------------
+The settling bench first read V1 at the 50 % point of the P2E fall and
+reported 0.041 % at tt. In the 2 µs run V1 stayed within 0.01 mV from 60 ns
+to 1.8 µs and was 0.5 mV lower at the edge, so the figure measured the switch
+edge's kick, not the settling. The bench reads V1 as P2E starts to fall.
+
+4.5 Coarse codes wrong in the whole modulator
+---------------------------------------------
+In the first whole runs 88 of 126 coarse codes disagreed with V1, while the
+preamplifier outputs before each strobe had the right sign. The coarse
+StrongARMs sat at 0.83 V on both outputs for nanoseconds: the transient had
+stepped 1 ns across the SB edge, and with steps that long the trapezoidal
+rule holds a latch at its metastable point. Two causes were mended. SB rose
+over 1.5 ns because one inverter squared its RC ramp, so three inverters and
+an inv_4 drive it now. The whole bench limits the step to 0.2 ns, after which
+one code in 16 disagreed, by 23 mV, inside the range the fine flash absorbs.
+
+4.6 Integrator settling slew-limited after the output load (open)
+-----------------------------------------------------------------
+With 1 pF a side on OTA1's outputs (see 4.2) the output branches, which carry
+80 µA a side, slew a 0.8 V step for about 12 ns of the 23.5 ns phase. The
+settling error reads 0.12 % at tt, 0.18 % at ss_hot, 0.25 % at ss_cold and
+0.051 % at ff_cold against 0.05 %. With 0.5 pF a side the margin in P1 was
+60.9° at tt, at the limit of its row. The fix is more current in the output
+branches, and it stays open in ``signoff/pending``.

@@ -1,0 +1,82 @@
+# Amants
+
+Amants is a 20 MS/s oversampling ADC IP on SKY130 for the baseband of a low-IF
+radio receiver. It is a MASH 1-1 delta-sigma modulator that converts a
+1.25 MHz channel at an oversampling ratio of 8, from a 1.8 V supply, with a
+full scale of 1.6 V peak-to-peak differential. Its second stage is a
+noise-shaped two-step quantizer: a 2-bit coarse flash and a 4-bit fine flash
+around a residue integrator with a gain of 2 that feeds the fine error back,
+so the output error is that of a 6-bit quantizer shaped to second order.
+
+## 1. Block diagram
+
+```
+ INP/INN -> bootstrap -> Cs -> OTA1 integrator (Cs/Ci = 0.5) -- V1 --+--> Q1, 2 comparators --> Y1 --+
+                          ^  three-level DAC (VREFP/VCM/VREFN) <------+----------------------------+
+                                                                       +--> coarse, 3 comparators, taps chosen by Y1 --> C
+                                                                       +--> C1 --> OTA2 residue integrator (Cf) -- W
+                        DAC on C1 by Y1 and C, fine DAC by F <----- F <--- fine, 15 comparators <---------------+
+ ladder (16 x res_high_po) --> thresholds     bias mirror (IBIAS) --> OTAs, preamplifiers
+ clockgen, daclogic (sky130_fd_sc_hd cells) --> phases, strobes, switch drives, Y1D register
+ Y1D, C, F --> recombination: Y = Y1*VREF + (1 - 1/z)(c + f/beta)/alpha,  alpha = beta = 2
+```
+
+Every block is a hand-written SPICE subcircuit in `cells/`, on the kit's 1.8 V
+MOS, `cap_mim_m3_1` and `res_high_po`. The leaf blocks are `bootstrap`, `ota`,
+`comparator`, `ladder` and `bias`; `integrator`, `residue`, `flash`,
+`clockgen`, `daclogic` and the top cell `amants` assemble them.
+
+## 2. Ports
+
+The top cell `amants` has the following ports.
+
+| port | direction | level |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | 0.9 V common mode, ±0.8 V differential full scale |
+| VREFP, VREFN | reference | 1.3 V, 0.5 V |
+| VCM | reference | 0.9 V, output common mode and DAC zero |
+| VCMI | reference | 0.6 V, OTA input common mode |
+| IBIAS | input | 20 µA into the pin |
+| CLK | input | 20 MHz, 50 % |
+| Y1D1, Y1D0 | output | first-stage code, thermometer |
+| C2..C0 | output | coarse code, thermometer |
+| F14..F0 | output | fine code, thermometer |
+| P1D | output | capture clock: Y1D, C and F are read together at its rise |
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Use
+
+Two commands cover normal use:
+
+```
+make sim     # the whole modulator on transistors at tt, printing its figures
+make test    # what CI runs: the measurement tests, then signoff run
+```
+
+`make bench BENCH=comp CORNER=ss_cold` runs one bench at one corner.
+
+The sign-off tool `signoff` is required; it is installed on the project's
+machines and is not part of this repository. Only a last line of
+`SIGNOFF PASS` from `signoff run signoff/amants.toml` means that the design is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, the list of rows not met and parts not built yet, which CI
+prints. CI passes on OPEN or PASS and fails on FAIL or ERROR.
+
+The measurement code (rawfile reading, code capture and decoding,
+recombination, the sine-fit SNDR and the residue figure) lives in `amants/`
+with its tests in `tests/`. ngspice, Python 3 with NumPy, and pytest are
+needed; `.ci/run` installs the Python packages.
+
+## 5. Run time
+
+RUN_TIME
+
+## 6. Documents
+
+- `doc/design_review.rst`: the findings of the plan's reviews, their fixes and
+  the tests or runs that cover them.
+- `doc/failures.rst`: each design failure met, with its cause and fix.
