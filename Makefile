@@ -20,6 +20,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
 # what CI runs

@@ -50,13 +50,19 @@ def bits(values, vdd):
 
 
 def thermometer(columns):
-    """Number of ones in each row; a row with a bubble is an error."""
+    """Number of ones in each code, as the recombination counts them, so a
+    bubble from a wrong comparator decision lands in the figures."""
     columns = np.asarray(columns, int)
-    count = columns.sum(axis=0)
-    ideal = np.arange(columns.shape[0])[:, None] < count[None, :]
-    if np.any(columns != ideal):
-        raise CodeError("a thermometer code has a bubble")
-    return count
+    if columns.ndim != 2 or columns.shape[0] == 0 or np.any((columns != 0) & (columns != 1)):
+        raise CodeError("thermometer codes must be rows of 0 and 1 bits")
+    return columns.sum(axis=0)
+
+
+def bubbles(columns):
+    """How many codes are not a clean thermometer."""
+    columns = np.asarray(columns, int)
+    ideal = np.arange(columns.shape[0])[:, None] < columns.sum(axis=0)[None, :]
+    return int(np.sum(np.any(columns != ideal, axis=0)))
 
 
 def y1_value(high, low):

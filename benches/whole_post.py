@@ -1,8 +1,9 @@
 # ==============================================================================
 # whole_post.py   codes, residue, SNDR and power of the whole run
 # ==============================================================================
-"""Reads whole.raw from the run folder and prints residue_lsb, sndr_db and
-power_mw. Any missing vector, short record or unsettled code bit is an error."""
+"""Reads whole.raw from the run folder and prints residue_lsb, sndr_db,
+power_mw and the number of codes that are not clean thermometers. Any missing
+vector, short record or unsettled code bit is an error."""
 
 import os
 import sys
@@ -13,8 +14,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from amants import rawfile                                         # noqa: E402
-from amants.codes import (bits, crossings, recombine, sample,       # noqa: E402
-                          thermometer, y1_value)
+from amants.codes import (bits, bubbles, crossings, recombine,      # noqa: E402
+                          sample, thermometer, y1_value)
 from amants.residue import residue_lsb                              # noqa: E402
 from amants.spectrum import sndr_db                                 # noqa: E402
 
@@ -52,6 +53,10 @@ def main(run_folder):
         return y1, coarse, fine
 
     y1, coarse, fine = codes(captures)
+    found = (bubbles([code_bits("y1d0", captures), code_bits("y1d1", captures)])
+             + bubbles([code_bits(f"c{k}", captures) for k in range(3)])
+             + bubbles([code_bits(f"f{j}", captures) for j in range(15)]))
+    print(f"bubbles = {found}")
     output = recombine(y1, coarse, fine)
     print(f"sndr_db = {sndr_db(output, CYCLES):.3f}")
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import ideal_mash
-from amants.codes import CodeError, bits, crossings, recombine, thermometer, y1_value
+from amants.codes import CodeError, bits, bubbles, crossings, recombine, thermometer, y1_value
 from amants.spectrum import sndr_db
 
 
@@ -30,16 +30,25 @@ def test_bits_refuse_an_unsettled_level():
         bits([0.1, 0.9], 1.8)
 
 
-def test_thermometer_counts_and_refuses_bubbles():
+def test_thermometer_counts_ones():
     assert list(thermometer([[1, 0, 1], [1, 0, 0], [1, 0, 0]])) == [3, 0, 1]
+    assert list(thermometer([[1, 0], [0, 1], [1, 1]])) == [2, 2]
+
+
+def test_bubbles_are_counted():
+    assert bubbles([[1, 0, 1], [1, 0, 0], [1, 0, 0]]) == 0
+    assert bubbles([[1, 0, 1], [0, 1, 0], [1, 0, 0]]) == 2
+
+
+@pytest.mark.parametrize("columns", [[[0, 2]], [], [[1, 0, 1]] * 0])
+def test_garbled_thermometer_fails(columns):
     with pytest.raises(CodeError):
-        thermometer([[0], [1]])
+        thermometer(columns)
 
 
 def test_y1_levels_in_both_orders():
     assert list(y1_value(high=[0, 0, 1], low=[0, 1, 1])) == [-1, 0, 1]
-    with pytest.raises(CodeError):
-        y1_value(high=[1], low=[0])
+    assert list(y1_value(high=[1, 0], low=[0, 0])) == [0, -1]
 
 
 @pytest.mark.parametrize("phase", np.linspace(0, 2 * np.pi, 8, endpoint=False))

@@ -73,7 +73,16 @@ needed; `.ci/run` installs the Python packages.
 
 ## 5. Run time
 
-RUN_TIME
+The whole-modulator bench is the longest run. Ten periods of the whole
+netlist at tt on one ngspice thread took 3 min 14 s of wall time (3 min 12 s of
+CPU), about 30 s of which is reading the netlist and two operating points;
+this sets about 15.5 s a period. The bench uses ngspice's KLU solver and a
+0.2 ns step limit. The same ten periods took 10 min 3 s with the default
+solver and a 1 ns limit, which is also too coarse for the strobes (see the
+design failures, 4.5). The full run of 16 + 128 periods takes WHOLE_CPU of CPU
+at tt, and the bench is allowed 90 minutes, about twice that.
+
+CI_TIME
 
 ## 6. Documents
 
