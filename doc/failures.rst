@@ -28,8 +28,7 @@ were widened to half the current density.
 lvt input devices with an Early voltage of 1 to 3 V and l = 0.5 bottom sources
 set the conductance at the folding node, and the gain was 47 dB. Input
 cascodes with grounded gates, l = 1 NMOS cascodes and wider PMOS devices
-brought it to 60 dB. The rest of the 66 dB target is still open (see the
-pending list).
+brought it to 60 dB, and the second cut reached 66 dB (see 1.8).
 
 1.4 OTA stuck off after a supply ramp
 -------------------------------------
@@ -47,8 +46,8 @@ on, so the refresh capacitors never charged. They are transmission gates now.
 1.6 CMFB operating point pulled by leakage in a testbench
 ---------------------------------------------------------
 A 1e12 ohm DC path to CMO let picoampere junction leakage pull CMO to 0.39 V
-in the loop testbench. The bench's DC path is 1e8 ohm, far below the loop's
-crossover in effect.
+in the loop testbench. The bench's DC path is 1e8 ohm, whose corner with the
+sense capacitors lies far below the loop's crossover.
 
 1.7 Output common mode 22 mV high after a larger tail
 -----------------------------------------------------
