@@ -42,6 +42,7 @@ XCS2 csmid 0 0 integrator_mim5
 
 .control
 set num_threads=1
+* no save list: ngspice aborts .noise when one is given
 op
 let cm_out = 0.5 * (v(v1p) + v(v1n))
 echo "cm_out_v = $&cm_out"

@@ -123,6 +123,8 @@ IC2b 0 cm2ib dc 0 ac 1
 
 .control
 set num_threads=1
+save v(fb1pa) v(fb1na) v(fb2pa) v(fb2na) v(cm1ia) v(cm2ia) v(fb1pb) v(fb1nb) v(fb2pb) v(fb2nb) v(cm1ib) v(cm2ib) v(v1pa) v(v1na) v(wpa) v(wna) v(cm1oa) v(cm2oa) v(xinta.sumn) v(xresa.sumn)
+save i(vd1pa) i(vd1pb) i(vd1na) i(vd1nb) i(vd2pa) i(vd2pb) i(vd2na) i(vd2nb) i(vc1a) i(vc1b) i(vc2a) i(vc2b)
 
 * ------------------------------------------------------------------------------
 * P2
