@@ -22,7 +22,7 @@ RCM  vcm_s vcm 50
 IBN  vdd vbn 10u
 XBN  vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-XLAD refp refn 0 tm8 tm7 tm6 tm5 tm4 tm3 tm2 tm1 t0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 ladder
+XLAD refp refn 0 tm7 tm6 tm5 tm4 tm3 tm2 tm1 t0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 ladder
 
 * ------------------------------------------------------------------------------
 * Fine-comparator clocks, 50 ns period, 100 ps edges

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 * Ladder
 * ------------------------------------------------------------------------------
-XLADDER VREFP VREFN VSS TM8 TM7 TM6 TM5 TM4 TM3 TM2 TM1 T0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 ladder
+XLADDER VREFP VREFN VSS TM7 TM6 TM5 TM4 TM3 TM2 TM1 T0 TP1 TP2 TP3 TP4 TP5 TP6 TP7 ladder
 
 * ------------------------------------------------------------------------------
 * Q1: thresholds +0.2 V (H) and -0.2 V (L) on V1
