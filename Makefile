@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/amants.toml
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff bench crossings clean
+.PHONY: sim test pytest signoff bench crossings layout picture clean
 
 # whole modulator at one corner
 sim:
@@ -32,13 +32,28 @@ crossings:
 	   done'
 	grep -h "^row\|failed\|rror" build/crossings/*.log | sort
 
+# first integrator's layout, and its picture for the documentation
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/integrator.py build/gds/integrator.gds
+
+picture: layout
+	$(PYTHON) layout/render.py build/gds/integrator.gds doc/integrator_layout.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Both configurations at once; the integrator's is short, so its log is
+# printed after the modulator's run.
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run signoff/integrator.toml > build/integrator.signoff.log 2>&1 & drawn=$$!; \
+	$(SIGNOFF) run $(CONFIG); whole=$$?; \
+	wait $$drawn; integrator=$$?; \
+	cat build/integrator.signoff.log; \
+	test $$whole -eq 0 && test $$integrator -eq 0
 
 # what CI runs
 test: pytest signoff

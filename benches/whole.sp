@@ -31,8 +31,11 @@ RBIAS ibias 0 10meg
 * ------------------------------------------------------------------------------
 * -6 dBFS sine, 5 cycles in 128 samples, and the 20 MHz clock
 * ------------------------------------------------------------------------------
-VINP inp_source 0 sin(0.9  0.2 781.25k 0 0 30)
-VINN inn_source 0 sin(0.9 -0.2 781.25k 0 0 30)
+* The SNDR of 128 samples depends on where the record starts on the sine. The
+* phase puts the sine at 269.6 degrees at the record's first capture, 4 periods
+* in, as in the runs with a 16-period warm-up.
+VINP inp_source 0 sin(0.9  0.2 781.25k 0 0 212.8125)
+VINN inn_source 0 sin(0.9 -0.2 781.25k 0 0 212.8125)
 RINP inp_source inp 50
 RINN inn_source inn 50
 VCLK clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
@@ -73,8 +76,24 @@ CLp1d p1d 0 5f
 + v(xdut.xint.sump)=0.6 v(xdut.xint.sumn)=0.6 v(xdut.xres.sump)=0.6 v(xdut.xres.sumn)=0.6
 + v(xdut.cm1)={cm_start} v(xdut.cm2)={cm_start}
 
-* KLU roughly halves the transient time of this netlist
-.option klu
+* Every latch starts decided, at Y1 0, C 2 and F 8. The operating point leaves
+* them metastable, and the transient would resolve them differently with each
+* step setting. The coarse latches are set on their StrongARM outputs, whose
+* strobe is high at the start.
+.ic v(xdut.h)=0 v(xdut.hb)={vdd} v(xdut.l)={vdd} v(xdut.lb)=0
++ v(f0)={vdd} v(xdut.fb0)=0 v(f1)={vdd} v(xdut.fb1)=0 v(f2)={vdd} v(xdut.fb2)=0 v(f3)={vdd} v(xdut.fb3)=0
++ v(f4)={vdd} v(xdut.fb4)=0 v(f5)={vdd} v(xdut.fb5)=0 v(f6)={vdd} v(xdut.fb6)=0 v(f7)={vdd} v(xdut.fb7)=0
++ v(f8)=0 v(xdut.fb8)={vdd} v(f9)=0 v(xdut.fb9)={vdd} v(f10)=0 v(xdut.fb10)={vdd} v(f11)=0 v(xdut.fb11)={vdd}
++ v(f12)=0 v(xdut.fb12)={vdd} v(f13)=0 v(xdut.fb13)={vdd} v(f14)=0 v(xdut.fb14)={vdd}
++ v(xdut.xflash.xc0.la)=0      v(xdut.xflash.xc0.lb)={vdd}
++ v(xdut.xflash.xc1.la)=0      v(xdut.xflash.xc1.lb)={vdd}
++ v(xdut.xflash.xc2.la)={vdd}  v(xdut.xflash.xc2.lb)=0
+
+* KLU roughly halves the transient time of this netlist. Gear integration
+* with a 0.25 ns step limit: trapezoidal steps of 0.2 ns or more, and Gear
+* steps of 0.5 ns at ff_cold, left StrongARMs deciding wrongly. Device bypass
+* is left off because it gave a false operating point, VDD at 1.47 V.
+.option klu method=gear
 
 .control
 set num_threads=1
@@ -83,13 +102,13 @@ op
 let reference = v(xdut.io1)
 alterparam cm_start = $&reference
 reset
-save v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vcmi_source)
+save v(vdd) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vcmi_source)
 save i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi)
 save v(p1d) v(xdut.p1e) v(y1d1) v(y1d0) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14)
 save v(xdut.v1p) v(xdut.v1n) v(xdut.wp) v(xdut.wn)
-* A 0.2 ns step limit: at 1 ns the simulator stepped across a strobe edge
-* and left StrongARMs falsely metastable.
-tran 0.1n 7.3u 0 0.2n
+* 4 warm-up periods and the 129 captures of the record. From the latched start
+* the supply power settles within the first period.
+tran 0.1n 6.65u 0 0.25n
 write whole.raw
 .endc
 .end

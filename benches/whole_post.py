@@ -2,8 +2,9 @@
 # whole_post.py   codes, residue, SNDR and power of the whole run
 # ==============================================================================
 """Reads whole.raw from the run folder and prints residue_lsb, sndr_db,
-power_mw and the number of codes that are not clean thermometers. Any missing
-vector, short record or unsettled code bit is an error."""
+power_mw, the number of codes that are not clean thermometers and the number of
+Q1 and coarse decisions on the wrong side of V1. Any missing vector, short
+record or unsettled code bit is an error."""
 
 import os
 import sys
@@ -16,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from amants import rawfile                                         # noqa: E402
 from amants.codes import (bits, bubbles, crossings, recombine,      # noqa: E402
                           sample, thermometer, y1_value)
+from amants.decisions import decisions_off, worst_mv                # noqa: E402
 from amants.residue import residue_lsb                              # noqa: E402
 from amants.spectrum import sndr_db                                 # noqa: E402
 
@@ -36,6 +38,11 @@ def main(run_folder):
     time = vector(data, "time")
     vdd = float(np.median(vector(data, "v(vdd_source)")))
     level = vdd / 2
+
+    # a failed operating point starts the transient from a collapsed supply
+    start = vector(data, "v(vdd)")[0]
+    if start < vdd - 0.05:
+        raise SystemExit(f"whole_post: VDD starts at {start:.3f} V, not at its source's {vdd:.3f} V")
 
     captures = crossings(time, vector(data, "v(p1d)"), level, +1)
     transfers = crossings(time, vector(data, "v(xdut.p1e)"), level, -1)
@@ -72,6 +79,11 @@ def main(run_folder):
         differential[name] = plus - minus
     y1_t, coarse_t, fine_t = codes(after)
     print(f"residue_lsb = {residue_lsb(differential['w'], differential['v1'], y1_t, coarse_t, fine_t):.4f}")
+
+    q1_bits = [code_bits("y1d0", after), code_bits("y1d1", after)]
+    coarse_bits = [code_bits(f"c{k}", after) for k in range(3)]
+    print(f"decisions_off = {decisions_off(differential['v1'], q1_bits, coarse_bits)}")
+    print(f"decisions_worst_mv = {worst_mv(differential['v1'], q1_bits, coarse_bits):.2f}")
 
     window = (time >= captures[0]) & (time <= captures[-1])
     power = np.zeros_like(time)

@@ -8,9 +8,6 @@ XMS   OUT  G    IN   VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8  as=5.8  pd
 
 * boost capacitor, about 0.4 pF against some 60 fF on G
 XCB   TOP  BOT  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-CBOT  BOT  VSS  20f   $ estimate, bottom plate to substrate
-CTOP  TOP  VSS  5f    $ estimate, top plate wire
-CG    G    VSS  5f    $ estimate, gate wire
 
 * precharge while CLK is low
 XMB0  BOT  CLKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ resets BOT within the gap

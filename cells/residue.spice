@@ -51,10 +51,10 @@ XCP TOPP BP VSS residue_mim8
 XCN TOPN BN VSS residue_mim8
 
 * V1 sampling
-XSPN BP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPP BP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSNN BN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSNP BN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPN BP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSPP BP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSNN BN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSNP BN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * coarse bit
 XPU BP CUB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -93,11 +93,12 @@ XYN6 T1N BYN VSS residue_mim8
 XYN7 T1N BYN VSS residue_mim8
 XYN8 T1N BYN VSS residue_mim8
 
-* Y1 part: V1 in P1
-XYSPN BYP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYSPP BYP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XYSNN BYN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XYSNP BYN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Y1 part: V1 in P1. Every V1 switch of C1 is three times the first cut, so
+* C1 loads OTA1 in P1 up to its crossover and serves as its P1 compensation.
+XYSPN BYP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XYSPP BYP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XYSNN BYN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XYSNP BYN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Y1 part: three-level DAC in P2
 XYPU BYP YPB VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -125,10 +126,10 @@ XZN2 T1N BZN VSS residue_mim8
 XZN3 T1N BZN VSS residue_mim8
 XZN4 T1N BZN VSS residue_mim8
 XZN5 T1N BZN VSS residue_mim8
-XZSPN BZP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZSPP BZP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XZSNN BZN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XZSNP BZN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XZSPN BZP P1 V1P VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XZSPP BZP P1B V1P VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XZSNN BZN P1 V1N VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XZSNP BZN P1B V1N VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XZRPN BZP P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XZRPP BZP P2B VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XZRNN BZN P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -140,11 +141,18 @@ XT1RN T1N P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XT1SP T1P P2E SUMN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT1SN T1N P2E SUMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* fine DAC, tops on the summing node in P1E, VCMI in P2
-XTFSP TFP P1E SUMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFSN TFN P1E SUMP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFRP TFP P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFRN TFN P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Fine DAC, tops on the summing node in P1E, VCMI in P2. XCXP and XCXN add
+* 1 pF to the tops, so OTA2's feedback factor in P1 falls from about 0.3 to
+* about 0.08 and its P1 crossover stays below the folding-node pole. In P2 the tops
+* are off the summing node, so the transfer keeps its speed, and their bottom
+* plates sit on VSS, so they move no signal charge.
+XTFSP TFP P1E SUMN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTFSN TFN P1E SUMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTFRP TFP P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTFRN TFN P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XCXP TFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCXN TFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 XF0 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU0 FUB0 FD0 FDB0 residue_finebit
 XF1 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU1 FUB1 FD1 FDB1 residue_finebit
@@ -162,6 +170,10 @@ XF12 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU12 FUB12 FD12 FDB12 residue_finebi
 XF13 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU13 FUB13 FD13 FDB13 residue_finebit
 XF14 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU14 FUB14 FD14 FDB14 residue_finebit
 
+* W load, 0.15 pF a side, for OTA2's margin in P1
+XCLP WP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+XCLN WN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+
 * feedback capacitors: 16 units a side
 XCFP1 SUMN FBP VSS residue_mim8
 XCFP2 SUMN FBP VSS residue_mim8
@@ -173,13 +185,9 @@ CWSP SUMP VSS 5f
 CWSN SUMN VSS 5f
 CWTP T1P VSS 10f
 CWTN T1N VSS 10f
+* estimate: OTA2 output wiring, moved here from the OTA cell
+CWWP WP VSS 20f
+CWWN WN VSS 20f
 
-* Output load for phase margin in P1: the fine-DAC phase has a feedback
-* factor near 0.5, and the loop crossed near 570 MHz with 54 degrees at
-* ss_cold. A load switched in for P1 alone was tried and its pair barely
-* conducts at ss_cold, so it is fixed; 0.3 pF a side.
-XCLP WP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XCLN WN VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-
-XOTA VDD VSS SUMP SUMN WP WN VCM IREF P1 P1B P2 P2B CMO CMI ota
+XOTA VDD VSS SUMP SUMN WP WN VCM IREF P1 P1B P2 P2B CMO CMI ota2
 .ends residue

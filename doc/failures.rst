@@ -193,12 +193,29 @@ edge's kick, not the settling. The bench reads V1 as P2E starts to fall.
 ---------------------------------------------
 In the first whole runs 88 of 126 coarse codes disagreed with V1, while the
 preamplifier outputs before each strobe had the right sign. The coarse
-StrongARMs sat at 0.83 V on both outputs for nanoseconds: the transient had
-stepped 1 ns across the SB edge, and with steps that long the trapezoidal
-rule holds a latch at its metastable point. Two causes were mended. SB rose
-over 1.5 ns because one inverter squared its RC ramp, so three inverters and
-an inv_4 drive it now. The whole bench limits the step to 0.2 ns, after which
-one code in 16 disagreed, by 23 mV, inside the range the fine flash absorbs.
+StrongARMs sat at 0.83 V on both outputs for nanoseconds, because the
+transient had stepped 1 ns across the SB edge, and with steps that long the
+trapezoidal rule holds a latch at its metastable point. SB also rose over
+1.5 ns because one inverter squared its RC ramp, so three inverters and an
+inv_4 drive it now.
+
+The coarse errors that were left at a 0.2 ns trapezoidal step limit came from
+the simulator as well, not from the circuit. Over 24 periods at tt, one coarse
+code in 23 still disagreed with V1 by 23 mV (8 in 23 at 0.5 ns, up to 46 mV,
+and 19 in 23 at 1 ns, up to 180 mV), while a 0.1 ns limit and Gear integration
+at 0.5 ns showed none, with V1 the same within 0.1 mV in every setting. Gear
+at 0.5 ns gave the same Y1, coarse and fine codes over 25 transfers at tt as a
+run at 0.25 ns, with V1 within 0.01 mV and W within 0.5 mV at the P1E falls,
+and no Q1 or coarse decision more than 0.9 mV on the wrong side of V1 in the
+full run at tt. Both runs start with every latch decided, because from the
+metastable operating point each setting resolved the first decisions its own
+way and the codes parted from the first transfer on. At ff_cold the same
+setting was not converged: the full run had 4 decisions up to 100 mV on the
+wrong side and a residue figure of 4.1 LSB, and its fourth transfer gave a
+coarse code 76 mV wrong that a run at 0.25 ns decided correctly. The whole
+bench integrates with Gear at a 0.25 ns limit. It counts the Q1 and coarse
+decisions more than 30 mV on the wrong side of V1, and a project row holds
+that count at zero at every corner.
 
 4.6 Integrator settling slew-limited after the output load (open)
 -----------------------------------------------------------------

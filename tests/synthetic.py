@@ -48,6 +48,7 @@ def whole_run(path, periods=146, vdd=1.8, supply_ma=2.0, phase=0.5):
     vectors = {
         "time": time,
         "v(vdd_source)": np.full_like(time, vdd),
+        "v(vdd)": np.full_like(time, vdd - 0.004),
         "i(vvdd)": np.full_like(time, -supply_ma * 1e-3),
         "v(p1d)": vdd * window(time, 2, 23.5),
         "v(xdut.p1e)": vdd * window(time, 0, 23),

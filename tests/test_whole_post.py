@@ -34,6 +34,40 @@ def test_figures_of_the_ideal_run(tmp_path):
     assert values["residue_lsb"] == pytest.approx(residue_lsb(*(record[k][17:145] for k in keys)), abs=1e-3)
     assert values["residue_lsb"] <= 0.5 + 1e-3
     assert values["power_mw"] == pytest.approx(1.8 * 2.5, rel=1e-6)
+    assert values["decisions_off"] == 0
+    assert values["decisions_worst_mv"] == 0
+
+
+def rewrite(raw, change):
+    from amants.rawfile import read
+    data = read(raw)
+    change(data)
+    names = list(data)
+    synthetic.write_raw(raw, np.column_stack([data[n] for n in names]), names)
+
+
+def test_swapped_v1_shows_in_the_decisions(tmp_path):
+    synthetic.whole_run(tmp_path / "whole.raw")
+
+    def swap(data):
+        data["v(xdut.v1p)"], data["v(xdut.v1n)"] = data["v(xdut.v1n)"], data["v(xdut.v1p)"]
+    rewrite(tmp_path / "whole.raw", swap)
+    code, values, _ = figures(tmp_path)
+    assert code == 0
+    assert values["decisions_off"] > 10
+
+
+def test_v1_a_period_late_shows_in_the_decisions(tmp_path):
+    synthetic.whole_run(tmp_path / "whole.raw")
+
+    def delay(data):
+        shift = int(round(synthetic.PERIOD / synthetic.STEP))
+        for name in ("v(xdut.v1p)", "v(xdut.v1n)"):
+            data[name] = np.concatenate([data[name][:shift], data[name][:-shift]])
+    rewrite(tmp_path / "whole.raw", delay)
+    code, values, _ = figures(tmp_path)
+    assert code == 0
+    assert values["decisions_off"] > 10
 
 
 def test_capture_on_the_wrong_edge_shows(tmp_path):
@@ -58,6 +92,16 @@ def test_missing_vector_fails(tmp_path):
     synthetic.write_raw(tmp_path / "whole.raw", np.column_stack([data[n] for n in names]), names)
     code, _, error = figures(tmp_path)
     assert code != 0 and "v(f7)" in error
+
+
+def test_false_operating_point_fails(tmp_path):
+    synthetic.whole_run(tmp_path / "whole.raw")
+
+    def collapse(data):
+        data["v(vdd)"][:40] = 1.47
+    rewrite(tmp_path / "whole.raw", collapse)
+    code, values, error = figures(tmp_path)
+    assert code != 0 and not values and "VDD" in error
 
 
 def test_missing_rawfile_fails(tmp_path):
