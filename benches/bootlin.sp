@@ -39,7 +39,10 @@ XCSN2 tsn bsn 0 integrator_mim5
 XTRP tsp p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTRN tsn p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.option klu
+* The residue of the fit is tens of microvolts, and ngspice's default
+* tolerances leave about 0.2 mV of step-to-step error on the plates, which
+* read as -73 dBc at ff_cold.
+.option klu reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .control
 set num_threads=1

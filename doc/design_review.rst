@@ -178,3 +178,73 @@ circuit as built.
        residue's callers.
      - ``stab`` bench, injecting between CMO and CMI for ``cm1_pm_deg`` and
        ``cm2_pm_deg``.
+
+4. Findings of the review of the first cut
+==========================================
+
+The first whole-circuit cut was reviewed on its netlists, its benches and the
+waveforms of a clean-clone CI run, with extra whole runs of 24 periods under
+other integration settings. Figures in the last column are from
+``signoff sim`` runs of the commit that closed each finding, on the schematic
+unless marked extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - OTA1 settles to 0.051 to 0.25 % against 0.05 %, slewing 80 µA into
+       1 pF. OTA2's transfer fits to a gain of 0.927 to 0.977 at the end of
+       P2, still decaying with a 7 to 13 ns time constant, which costs 3 to
+       4 dB at −3 dBFS.
+     - serious
+     - OTA1 and OTA2 are cells of their own. OTA1 has 200 µA output branches
+       and wider integrator switches; OTA2 a 1.6 mA tail, 200 µA branches and
+       l=1 PMOS cascodes. The P1 margins are held by a 1.5 pF load on V1 and
+       by 1 pF on the fine-DAC tops, which lowers OTA2's feedback factor in P1
+       alone.
+     - ``settle``: 0.006 to 0.031 % on the schematic, 0.006 to 0.025 %
+       extracted; ``stab``: OTA1 61.4 to 69.0°, OTA2 61.3 to 72.1°. The new
+       ``xfer`` bench and its ``transfer`` row (0.5 %) still miss at tt,
+       ss_hot and ss_cold (0.63 to 1.51 %), a static error of OTA2's gain at
+       the W swing, and stand in ``signoff/pending``. Residue row of the whole
+       bench.
+   * - F2
+     - With trapezoidal integration at a 0.2 ns step limit, 1 coarse decision
+       in 23 disagrees with V1 by 23 mV; at 0.5 ns 8 in 23, at 1 ns 19 in 23.
+     - serious
+     - Gear integration at a 0.25 ns limit, chosen against runs at half the
+       step (tt over 25 transfers, ff_cold over 5, where 0.5 ns was not
+       converged). Every latch starts decided.
+     - Project row ``decisions``: Q1 and coarse decisions more than 30 mV on
+       the wrong side of their threshold, held at 0 at every corner;
+       ``tests/test_decisions.py``.
+   * - F3
+     - The whole run takes 42.5 CPU-min at tt and about 60 at ff_cold, and CI
+       70 min of wall time; a converged setting costs more.
+     - serious
+     - Warm-up cut from 16 to 4 periods from a latched start. The logic
+       (620 MOSFETs) was found at its minimum for its timing, and device
+       bypass gave a false operating point. The converged run is still about
+       57 CPU-min at ff_cold.
+     - Not met: the run time stands in ``signoff/pending`` and the README
+       with its run.
+   * - F4
+     - Two 0.01 Ω straps in the ladder are ideal elements inside the IP.
+     - minor
+     - The end taps are the reference pins.
+     - Ladder netlist; ``comp`` bench.
+   * - F5
+     - Both OTA common modes within 20 mV of VCM only after 2.39 µs at
+       ss_cold, against 2.0 µs.
+     - serious
+     - A low-Vt cascode-bias follower and a start-up injector on VBNC; the
+       bias now starts in time, but OTA1's common mode rests 14 to 19 mV from
+       VCM.
+     - Not met: ``startup`` reads 3.2 to 4.0 µs and stands in
+       ``signoff/pending`` with its attempts.

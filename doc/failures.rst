@@ -69,6 +69,87 @@ Raising gm for OTA2's crossover took OTA1's crossover to 200 to 285 MHz while
 the folding-node pole stayed, and its margin fell from 67° to 62 to 64°. This
 still meets the 60° row and is kept.
 
+1.10 OTA1 slew-limited into its output load
+-------------------------------------------
+The output branches carried 80 µA a side into the 1 pF added for the P1
+margin, so a full-scale step slewed for about 12 ns of the phase. OTA1 got
+200 µA output branches (tail 800 µA, bottom sources 500 µA fixed and 100 µA
+under CMFB), and the settling error fell from 0.12 % to 0.010 % at tt.
+
+1.11 CMFB gates too large
+-------------------------
+With half of the bottom sources under CMFB (w=4 l=2 m=50) the CMFB control
+carried 4.6 pF, and the output common mode drifted from 0.9 V to 0.6 V within
+24 ns. The CMFB share is a quarter of the bottom current, with 8 by 8 µm sense
+and refresh capacitors.
+
+1.12 Settling tail from the integrator switches
+-----------------------------------------------
+A 3 ns tail at ss_cold came from the top-plate and DAC switches of Cs (8 µm
+and 5 µm). They are three times wider, and a scratch run at ss_cold went from
+0.049 % to 0.008 %. A smaller tail from the comparators' V1 sampling switches
+is left, hidden by the output load.
+
+1.13 Noise up with the faster OTA1
+----------------------------------
+A smaller output load and the 200 µA branches raised the in-band noise to
+91.6 µV at tt and 103.6 µV at ff_cold (85 °C). A tail of 800 µA with a wider
+input pair, l=2 top sources and a 1 pF load brought it to 89.4 µV at ff_cold, and the
+1.5 pF load of 4.7 to 81.8 µV.
+
+1.14 Start-up slower than its window (open)
+-------------------------------------------
+At ss_cold the cascode-bias follower could not lift VBNC while IREF charged
+10 to 20 pF of bottom-source gates, and both common modes needed 3.70 µs. A
+low-Vt follower gave 2.95 µs, and equal refresh capacitors 2.92 µs. A start-up
+injector on VBNC was added next. Its first form stayed on in steady state,
+because one gate sat at VDD and a regular-Vt device did not turn off, so 16 to
+48 µA went into VBNC and OTA1's gain fell to 36 to 69 dB; its gates are now on
+IREF and the device is low-Vt. The bias now starts in time, but OTA1's output
+common mode rests 14 to 19 mV from VCM, because the CMFB controls a quarter of
+the bottom current, so the 20 mV window is reached late: 3.98 µs at tt,
+3.21 µs at ss_hot and 3.26 µs at ss_cold. At ff_cold the common mode rests
+31 mV off and never enters the window. The next step is to centre the fixed
+bottom sources (XMBP, XMBN) or to raise the CMFB share as in OTA2, which rests
+within 8 mV of VCM.
+
+1.15 OTA2 slower at twice OTA1's size
+-------------------------------------
+Doubling OTA2 doubled the drain capacitance at the folding nodes, and its P2
+crossover fell to 34.6 MHz. PMOS cascodes of l=1 restored it. At ss_hot with W
+at 0.46 V, a high VBNC left the NMOS cascodes near triode and the gain at
+60 dB; OTA2's own cascode diode (XMN2, 0.7/1.5) restores 66.4 dB.
+
+1.16 Stage-2 transfer short of its 0.5 % (open)
+-----------------------------------------------
+The transfer bench first read +0.88 % at tt because the 5 Ω reference sources
+drop 0.125 % of VREF under the ladder current. The bench now takes VREF as
+measured. What is left is static: OTA2's gain at the W swing, about 66 dB at
+ss_hot, with a feedback factor near 0.07 leaves about 0.7 %. OTA2 at 1.1 mA
+gave 1.67 % at ss_hot, at 1.6 mA 1.07 %, and with the comparator switches
+four times wider 1.21 %. The loads added for the P1 margins (see 4.7) give
+0.63 % at tt, 1.51 % at ss_hot, 0.89 % at ss_cold and 0.38 % at ff_cold. More
+gain at the swing, or a larger feedback factor in P2, is needed.
+
+1.17 OTA1 gain falls at large swing
+-----------------------------------
+OTA1's gain is 50 dB at V1 = 0.6 V differential at ss_hot and 63 dB at 0.4 V,
+against 69.5 dB at rest. V1 stays within ±0.6 V at full scale, so this is a
+distortion the model must take from the extracted integrator.
+
+1.18 OTA2's offset multiplied by the fine-DAC top load (open)
+-------------------------------------------------------------
+With mismatch, the transfer bench read 1.8 to 43 % over 20 samples at a
+crossing corner (ss, -40 °C, 1.62 V, nominal passives), against 0.65 % for the
+nominal circuit there. OTA2's offset holds its summing node away from VCMI,
+and every cycle C1 (in P2) and the fine-DAC tops with their 1 pF load (in P1)
+are reset to VCMI and dumped onto that node, so each transfer adds about
+19 times the offset to W. A constant added to every transfer leaves the
+output as DC through the recombination's (1 - 1/z), but it shifts W and eats
+the fine range that absorbs comparator offsets. The 1 pF load on the fine-DAC
+tops accounts for 11 of the 19, so the P1 margin of OTA2 must be found
+another way.
+
 2. Clock generator, DAC logic and bootstrap
 ===========================================
 
@@ -107,6 +188,15 @@ took two minutes and the whole modulator ran at several minutes a period. The
 loads are about 0.25 pF, so one inv_4 drives each phase, and P1D and SB are
 timed by one poly-resistor and MIM RC each, emptied in P2. The generator now
 holds 45 cells and the same bench runs in 8 s.
+
+2.7 Switch HD3 read at the simulator's floor
+--------------------------------------------
+The input-switch bench read -73.3 dBc at ff_cold once the bootstrap lost its
+estimated loads, against -98 dBc before. The residue of the sine fit was a
+staircase of about 0.2 mV on the sampled charge, the size of ngspice's
+default relative tolerance on a 1 V node, so the figure was the simulator's
+and not the switch's. The bench runs at reltol = 1e-5 and vntol = 1e-8, as
+the comparator bench does (see 3.5).
 
 3. Comparator, ladder and flash
 ===============================
@@ -217,11 +307,80 @@ bench integrates with Gear at a 0.25 ns limit. It counts the Q1 and coarse
 decisions more than 30 mV on the wrong side of V1, and a project row holds
 that count at zero at every corner.
 
-4.6 Integrator settling slew-limited after the output load (open)
------------------------------------------------------------------
+4.6 Integrator settling slew-limited after the output load
+----------------------------------------------------------
 With 1 pF a side on OTA1's outputs (see 4.2) the output branches, which carry
 80 µA a side, slew a 0.8 V step for about 12 ns of the 23.5 ns phase. The
 settling error reads 0.12 % at tt, 0.18 % at ss_hot, 0.25 % at ss_cold and
 0.051 % at ff_cold against 0.05 %. With 0.5 pF a side the margin in P1 was
-60.9° at tt, at the limit of its row. The fix is more current in the output
-branches, and it stays open in ``signoff/pending``.
+60.9° at tt, at the limit of its row. The output branches now carry 200 µA
+(see 1.10), and the error is 0.006 to 0.031 % at the four corners.
+
+4.7 Phase margins lost after the OTA repair
+-------------------------------------------
+With the repaired OTAs, a 1 pF load on V1 and no fixed load on W, every miss
+was in P1: OTA1 55.3° at ss_cold, OTA2 48.8 to 56.8°. OTA1's load is 1.5 pF a
+side. OTA2 got 1 pF on the fine-DAC tops, which lowers its feedback factor in
+P1 alone, wider fine-top switches and 0.15 pF a side on W. The margins are
+61.4 to 69.0° for OTA1 and 61.3 to 72.1° for OTA2.
+
+4.8 Metastable latches at the start of the whole run
+----------------------------------------------------
+The operating point leaves the 20 SR latches and the coarse StrongARMs
+metastable, so each integration setting resolved them its own way and runs
+parted from the first transfer. The whole bench starts every latch decided
+with .ic.
+
+4.9 False operating point with device bypass
+--------------------------------------------
+ngspice's bypass option cut the load time by 26 % but gave an operating point
+with VDD at 1.47 V and the logic at 0.69 V, with no warning. Bypass is off,
+and the post-processing fails a run whose VDD starts more than 50 mV below its
+source.
+
+5. Layout
+=========
+
+5.1 Bodies floating
+-------------------
+The tap's met1 was 0.29 µm tall, and a via1 row needs 0.32 µm, so no vias were
+drawn and LVS found the substrate untied. The tap met1 is 0.34 µm. Dropping
+that via row is the planted layout fault.
+
+5.2 Well and MIM spacing
+------------------------
+The well bridge between PMOS rows of one body was too short, and the two
+bootstrap halves were 0.7 µm apart (nwell.2a). The CMFB capacitor plates were
+too close, and the bootstrap capacitor was 1.06 µm from other met3
+(capm.2b, capm.11). The bridge starts at the lower well's top, the halves are
+2.4 µm apart and capacitor edges 2.2 µm.
+
+5.3 Outputs shorted to VSS
+--------------------------
+The row splitter ignored the gaps between interdigitated islands that share
+no net, so a PMOS cascode row ran 12 µm past its well and its diffusion
+joined the substrate. Rows are split on their drawn width.
+
+5.4 Latch-up spacing on wide devices
+------------------------------------
+The 30 µm and 15 µm DAC switches had diffusion more than 15 µm from a tap
+(LU.2, LU.3). Devices wider than 8 µm are drawn as parallel fingers of at most
+8 µm.
+
+5.5 Extracted settling
+----------------------
+The first drawing settled to 0.97 % at tt, extracted, against 0.10 % on the
+schematic of the time. Shorter inner buses, the two halves kept apart in bus
+stacks, a reordered top-plate bus and a bootstrap well no wider than its
+devices brought it to 0.36 %, and the repaired OTA1 to 0.025 %. Each output
+node carries 290 to 320 fF of wiring, each folding node 230 to 275 fF and each
+summing node about 230 fF, of which 104 fF is met4 over met3 in the Ci
+columns.
+
+5.6 Extraction too large for the whole run
+------------------------------------------
+Every drawn finger is a device of its own in the extraction, so the
+integrator holds 869 MOSFETs where the schematic has 90 instances with m. The
+whole modulator would grow from 1,731 to about 2,500 MOSFETs and its run
+beyond CI's time, so the modulator's benches still simulate the schematic.
+Wider fingers, or an extraction that merges parallel fingers, are needed.
