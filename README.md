@@ -153,7 +153,9 @@ bench is allowed 95 minutes.
 
 The clean-clone CI run of commit c2e0b53 (`bash .ci/run` on 8 cores, empty
 HOME) took 71 min 31 s of wall time and 347 min of CPU, of which the four
-whole runs set the wall time. This misses the specification's aim of 30
+whole runs set the wall time. Read from the process list during that run, the
+ss_hot whole run ended first, and the ff_cold one, the slowest, took between 55
+and 60 min of CPU. This misses the specification's aim of 30
 minutes, and the converged whole run misses its own aim of 30 CPU-min at the
 slowest corner; both stand in `signoff/pending`. On a 2-core machine the same
 CPU total would exceed CI's 120-minute limit. The extracted integrator holds 869 MOSFETs,
