@@ -48,6 +48,7 @@ C2AN  a2n inn2 1
 
 .control
 set num_threads=1
+save v(outp1) v(outn1) v(inp1) v(inn1) v(outp2) v(outn2) v(inp2) v(inn2)
 op
 let ota1_cm_v = 0.5 * (v(outp1) + v(outn1))
 let ota2_cm_v = 0.5 * (v(outp2) + v(outn2))
