@@ -6,14 +6,14 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/amants.toml
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff bench crossings layout picture clean
+.PHONY: sim test pytest signoff bench crossings layout extraction picture clean
 
 # whole modulator at one corner
-sim:
+sim: extraction
 	$(SIGNOFF) sim $(CONFIG) whole --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=comp CORNER=ss_cold
-bench:
+bench: extraction
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the corner crossings, outside CI; one
@@ -22,7 +22,7 @@ CROSSINGS        := ss_cold_nom ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := clocks bootlin comp settle stab xfer gain startup noise
 JOBS             ?= 4
 
-crossings:
+crossings: extraction
 	mkdir -p build/crossings
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(JOBS) -I{} sh -c \
 	  'for corner in $(CROSSINGS); do \
@@ -37,6 +37,13 @@ layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/integrator.py build/gds/integrator.gds
 
+# Magic's extraction of it with the parallel fingers joined, which the
+# modulator's benches simulate
+extraction: layout
+	mkdir -p build/merged
+	$(SIGNOFF) extract signoff/integrator.toml integrator
+	$(PYTHON) layout/merge_fingers.py build/extracted/integrator.spice build/merged/integrator.spice
+
 picture: layout
 	$(PYTHON) layout/render.py build/gds/integrator.gds doc/integrator_layout.png
 
@@ -45,7 +52,7 @@ pytest:
 
 # Both configurations at once; the integrator's is short, so its log is
 # printed after the modulator's run.
-signoff: layout
+signoff: extraction
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	mkdir -p build

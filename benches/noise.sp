@@ -5,7 +5,6 @@ Amants first-stage input-referred noise
 * OTA1 and the switches, held as charge on Ci when the summing node opens. Both are white
 * after sampling, so 1/OSR of each falls in the 1.25 MHz band.
 * ------------------------------------------------------------------------------
-.include cells/integrator.spice
 
 VVDD vdd 0 {vdd}
 VVREFP vrefp 0 1.3
@@ -37,8 +36,12 @@ BHELD held 0 v = v(v1p) - v(xint.sumn) - v(v1n) + v(xint.sump)
 * Cs of one side at this corner, with a resistor for its kT/C
 VCS cstop 0 dc 0 ac 1
 RCS cstop csmid 1k
-XCS1 csmid 0 0 integrator_mim5
-XCS2 csmid 0 0 integrator_mim5
+XCS csmid 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10
+
+* The extracted integrator's operating point needs more than the default 100
+* DC iterations; with fewer, gmin and source stepping both give up and the
+* transient operating point leaves the outputs 0.36 V above VCM.
+.option itl1=500
 
 .control
 set num_threads=1

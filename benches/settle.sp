@@ -5,7 +5,6 @@ Amants integrator settling of a full-scale step
 * +0.4 V. The same run with a 2 us P2 is the settled reference. V1 is read as
 * P2E starts to fall, before the switch edge disturbs it.
 * ------------------------------------------------------------------------------
-.include cells/integrator.spice
 .include cells/residue.spice
 .include cells/flash.spice
 .include cells/clockgen.spice

@@ -5,7 +5,6 @@ Amants loop stability of both OTAs in both phases
 * common-mode loops between the CMFB output CMO and the controlled gates CMI.
 * Each copy holds the real loads: residue and flash on V1, flash on W.
 * ------------------------------------------------------------------------------
-.include cells/integrator.spice
 .include cells/residue.spice
 .include cells/flash.spice
 

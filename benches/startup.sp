@@ -3,7 +3,6 @@ Amants start-up of both OTAs from a supply ramp
 * Bias, clock generator, integrator and residue from a 1 us ramp of the supply
 * and references. Both DACs idle at zero, so only the common modes move.
 * ------------------------------------------------------------------------------
-.include cells/integrator.spice
 .include cells/residue.spice
 .include cells/clockgen.spice
 

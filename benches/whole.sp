@@ -1,8 +1,8 @@
 Amants whole modulator converting a -6 dBFS sine
 * ------------------------------------------------------------------------------
-* Assemblies; signoff supplies the leaf cells and the kit's standard cells
+* Assemblies; signoff supplies the leaf cells, the drawn integrator's extraction
+* and the kit's standard cells
 * ------------------------------------------------------------------------------
-.include cells/integrator.spice
 .include cells/residue.spice
 .include cells/flash.spice
 .include cells/clockgen.spice

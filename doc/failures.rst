@@ -380,7 +380,24 @@ columns.
 5.6 Extraction too large for the whole run
 ------------------------------------------
 Every drawn finger is a device of its own in the extraction, so the
-integrator holds 869 MOSFETs where the schematic has 90 instances with m. The
-whole modulator would grow from 1,731 to about 2,500 MOSFETs and its run
-beyond CI's time, so the modulator's benches still simulate the schematic.
-Wider fingers, or an extraction that merges parallel fingers, are needed.
+integrator holds 1,081 MOSFETs where the schematic has 90 instances with m. The
+whole modulator would grow from 1,737 to about 2,740 MOSFETs and its run
+beyond CI's time, so the modulator's benches still simulated the schematic.
+`make extraction` now joins the fingers that share nets, width and length
+into one instance with m (layout/merge_fingers.py), keeping the summed drain
+and source areas and every extracted capacitor, and the modulator's benches
+simulate that netlist. Magic's 1,081 MOSFETs and 106 MIM units become 104
+instances. A 28-period whole run at tt took 11.4 min on one thread with it,
+the netlist's match included, against 10.9 min with the schematic, and the settle bench at tt read 0.0250 % on it,
+the same as on Magic's own extraction.
+
+5.7 False operating point of the extracted integrator
+-----------------------------------------------------
+On the extracted integrator the noise bench read 45 µV at ss_hot with the
+output common mode at 1.26 V. Its operating point had not converged: dynamic
+and true gmin stepping and source stepping all gave up within the default
+100 DC iterations, and ngspice fell back to a transient operating point with
+the CMFB control near 0 V. With 500 iterations dynamic gmin stepping
+converges to the common mode of 0.906 V and 64.3 µV, next to the
+schematic's 63.1 µV, so the noise bench sets itl1 to 500. The other benches
+converged by true gmin stepping at every corner.

@@ -1,0 +1,96 @@
+# ==============================================================================
+# test_merge_fingers.py   joining parallel fingers of an extraction
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent.parent / "layout"))
+from merge_fingers import NetlistError, merge  # noqa: E402
+
+NFET = "sky130_fd_pr__nfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def instances(lines):
+    return [line.split() for line in lines if line.startswith("XF")]
+
+
+def params(words):
+    return dict((w.split("=")[0], float(w.split("=")[1])) for w in words if "=" in w)
+
+
+def wrap(*body):
+    return [".subckt cell a b c vss"] + list(body) + ["Cw0 a vss 1e-15", ".ends cell"]
+
+
+# ------------------------------------------------------------------------------
+# Joining
+# ------------------------------------------------------------------------------
+def test_two_fingers_become_one_instance_with_their_areas():
+    merged = merge(wrap(
+        f"X0 a b c vss {NFET} ad=1 pd=4 as=2 ps=6 w=4 l=2",
+        f"X1 a b c vss {NFET} ad=3 pd=8 as=2 ps=6 w=4 l=2"))
+    (inst,) = instances(merged)
+    values = params(inst)
+    assert values["m"] == 2
+    assert values["ad"] * values["m"] == pytest.approx(4)
+    assert values["pd"] * values["m"] == pytest.approx(12)
+    assert values["as"] * values["m"] == pytest.approx(4)
+    assert "Cw0 a vss 1e-15" in merged
+
+
+def test_finger_with_drain_and_source_swapped_keeps_its_areas_on_its_nets():
+    merged = merge(wrap(
+        f"X0 a b c vss {NFET} ad=1 pd=4 as=5 ps=9 w=4 l=2",
+        f"X1 c b a vss {NFET} ad=7 pd=11 as=3 ps=6 w=4 l=2"))
+    (inst,) = instances(merged)
+    values = params(inst)
+    assert inst[1:5] == ["a", "b", "c", "vss"]
+    # net a: 1 + 3, net c: 5 + 7
+    assert values["ad"] * 2 == pytest.approx(4)
+    assert values["as"] * 2 == pytest.approx(12)
+    assert values["pd"] * 2 == pytest.approx(10)
+    assert values["ps"] * 2 == pytest.approx(20)
+
+
+def test_fingers_on_other_gates_or_lengths_stay_apart():
+    merged = merge(wrap(
+        f"X0 a b c vss {NFET} w=4 l=2",
+        f"X1 a c c vss {NFET} w=4 l=2",
+        f"X2 a b c vss {NFET} w=4 l=1",
+        f"X3 a b c vss {NFET} w=2 l=2"))
+    assert len(instances(merged)) == 4
+    assert all(params(inst)["m"] == 1 for inst in instances(merged))
+
+
+def test_mim_units_join_by_plate():
+    merged = merge(wrap(
+        f"X0 a b {MIM} w=6.92 l=6.92",
+        f"X1 a b {MIM} w=6.92 l=6.92",
+        f"X2 a b {MIM} w=6.92 l=6.92",
+        f"X3 b a {MIM} w=6.92 l=6.92"))
+    units = sorted((inst[1], inst[2], params(inst)["m"]) for inst in instances(merged))
+    assert units == [("a", "b", 3), ("b", "a", 1)]
+
+
+# ------------------------------------------------------------------------------
+# Refused input
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("line", [
+    f"X0 a b c vss {NFET} w=4 l=two",
+    f"X0 a b c vss {NFET} w=4 l",
+    f"X0 a b c {NFET} w=4 l=2",
+    "X0 a b c vss some_model w=4 l=2",
+    f"X0 a b c vss {NFET} w=4 l=2 m=2",
+    "+ w=4",
+])
+def test_garbled_lines_fail(line):
+    with pytest.raises(NetlistError):
+        merge(wrap(line))
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(NetlistError):
+        merge([".subckt cell a", f"X0 a a a a {NFET} w=1 l=1"])
