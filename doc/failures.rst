@@ -400,4 +400,9 @@ and true gmin stepping and source stepping all gave up within the default
 the CMFB control near 0 V. With 500 iterations dynamic gmin stepping
 converges to the common mode of 0.906 V and 64.3 µV, next to the
 schematic's 63.1 µV, so the noise bench sets itl1 to 500. The other benches
-converged by true gmin stepping at every corner.
+converged by true gmin stepping at every corner, but at ff_cold the
+stability bench's P1 operating point took about 8 min of dynamic gmin
+stepping, 22 min for the bench against 5.5 on the schematic. There KLU gave a
+false P2 point (OTA2's loop gain at 1 kHz read -127 dB), and 500 iterations
+stalled in P2 instead, so the bench keeps the sparse solver and is allowed
+60 minutes.
