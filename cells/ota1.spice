@@ -75,14 +75,17 @@ XMCPN  OUTN  VBPC topn  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1.5  m=60  ad=2.
 XMCNP  OUTP  VBNC foldp VSS sky130_fd_pr__nfet_01v8     w=4   l=1    m=14  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMCNN  OUTN  VBNC foldn VSS sky130_fd_pr__nfet_01v8     w=4   l=1    m=14  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* bottom sources, fixed part 500 uA, l = 2 for the folding-node resistance
-XMBP   foldp IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=125 ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMBN   foldn IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=125 ad=1.16   as=1.16   pd=8.58   ps=8.58
+* bottom sources, fixed part 370 uA, l = 2 for the folding-node resistance
+XMBP   foldp IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=92  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMBN   foldn IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=92  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* Bottom sources, CMFB part 100 uA. A small share keeps the gate load on CMO
-* small against the sense capacitors, which sets the common-mode loop gain.
-XMBCP  foldp CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=25  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMBCN  foldn CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=25  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* Bottom sources, CMFB part 250 uA. The tail has no cascode, so its current
+* runs 1 % (ss_cold) to 11 % (ff_cold) above its mirror ratio and each side
+* needs 0 to 40 uA more. Four spare fingers centre that spread at CMI = IREF,
+* and 40 % of the bottom current under CMFB keeps the outputs within 6 mV of
+* VCM.
+XMBCP  foldp CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=62  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMBCN  foldn CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=62  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
@@ -92,28 +95,31 @@ XMBCN  foldn CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=25  ad=1.
 XCSP   OUTP CMO sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCSN   OUTN CMO sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* refresh capacitors equal to the sense capacitors, for start-up
-XCRP   crpo crpi sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCRN   crno crni sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* refresh capacitors, 267 fF; twice the sense capacitors settle the output
+* common mode in fewer cycles after start-up
+XCRP   crpo crpi sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+XCRN   crno crni sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 
-* P2: refresh between VCM and IREF, transmission gates for ss_cold
-XSRP1N crpo P2  VCM  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRP1P crpo P2B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRN1N crno P2  VCM  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRN1P crno P2B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRP2  crpi P2  IREF VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRN2  crni P2  IREF VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRP2P crpi P2B IREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSRN2P crni P2B IREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* P2: refresh between VCM and IREF. The gates are low-Vt and wide because at
+* ss_cold minimum gates passing 0.73 V were nearly off, and a refresh moved
+* only a sixth of its charge.
+XSRP1N crpo P2  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSRP1P crpo P2B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSRN1N crno P2  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSRN1P crno P2B VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSRP2  crpi P2  IREF VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSRN2  crni P2  IREF VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSRP2P crpi P2B IREF VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSRN2P crni P2B IREF VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * P1: parallel with the sense capacitors
-XSCP1N crpo P1  OUTP VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCP1P crpo P1B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCN1N crno P1  OUTN VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCN1P crno P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCP2  crpi P1  CMO  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCN2  crni P1  CMO  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCP2P crpi P1B CMO  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSCN2P crni P1B CMO  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSCP1N crpo P1  OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSCP1P crpo P1B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSCN1N crno P1  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSCN1P crno P1B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSCP2  crpi P1  CMO  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSCN2  crni P1  CMO  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XSCP2P crpi P1B CMO  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XSCN2P crni P1B CMO  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 .ends

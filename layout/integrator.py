@@ -40,34 +40,34 @@ XMCPP  plvt 8    1.5  60  OUTP  VBPC  topp  VDD
 XMCPN  plvt 8    1.5  60  OUTN  VBPC  topn  VDD
 XMCNP  n    4    1    14  OUTP  VBNC  foldp VSS
 XMCNN  n    4    1    14  OUTN  VBNC  foldn VSS
-XMBP   n    4    2   125  foldp IREF  VSS   VSS
-XMBN   n    4    2   125  foldn IREF  VSS   VSS
-XMBCP  n    4    2    25  foldp CMI   VSS   VSS
-XMBCN  n    4    2    25  foldn CMI   VSS   VSS
-XSRP1N n    0.42 0.15  1  crpo  P2    VCM   VSS
-XSRP1P plvt 0.42 0.35  1  crpo  P2B   VCM   VDD
-XSRN1N n    0.42 0.15  1  crno  P2    VCM   VSS
-XSRN1P plvt 0.42 0.35  1  crno  P2B   VCM   VDD
-XSRP2  n    0.42 0.15  1  crpi  P2    IREF  VSS
-XSRN2  n    0.42 0.15  1  crni  P2    IREF  VSS
-XSRP2P plvt 0.42 0.35  1  crpi  P2B   IREF  VDD
-XSRN2P plvt 0.42 0.35  1  crni  P2B   IREF  VDD
-XSCP1N n    0.42 0.15  1  crpo  P1    OUTP  VSS
-XSCP1P plvt 0.42 0.35  1  crpo  P1B   OUTP  VDD
-XSCN1N n    0.42 0.15  1  crno  P1    OUTN  VSS
-XSCN1P plvt 0.42 0.35  1  crno  P1B   OUTN  VDD
-XSCP2  n    0.42 0.15  1  crpi  P1    CMO   VSS
-XSCN2  n    0.42 0.15  1  crni  P1    CMO   VSS
-XSCP2P plvt 0.42 0.35  1  crpi  P1B   CMO   VDD
-XSCN2P plvt 0.42 0.35  1  crni  P1B   CMO   VDD
+XMBP   n    4    2    92  foldp IREF  VSS   VSS
+XMBN   n    4    2    92  foldn IREF  VSS   VSS
+XMBCP  n    4    2    62  foldp CMI   VSS   VSS
+XMBCN  n    4    2    62  foldn CMI   VSS   VSS
+XSRP1N nlvt 1    0.15  1  crpo  P2    VCM   VSS
+XSRP1P plvt 2    0.35  1  crpo  P2B   VCM   VDD
+XSRN1N nlvt 1    0.15  1  crno  P2    VCM   VSS
+XSRN1P plvt 2    0.35  1  crno  P2B   VCM   VDD
+XSRP2  nlvt 1    0.15  1  crpi  P2    IREF  VSS
+XSRN2  nlvt 1    0.15  1  crni  P2    IREF  VSS
+XSRP2P plvt 2    0.35  1  crpi  P2B   IREF  VDD
+XSRN2P plvt 2    0.35  1  crni  P2B   IREF  VDD
+XSCP1N nlvt 1    0.15  1  crpo  P1    OUTP  VSS
+XSCP1P plvt 2    0.35  1  crpo  P1B   OUTP  VDD
+XSCN1N nlvt 1    0.15  1  crno  P1    OUTN  VSS
+XSCN1P plvt 2    0.35  1  crno  P1B   OUTN  VDD
+XSCP2  nlvt 1    0.15  1  crpi  P1    CMO   VSS
+XSCN2  nlvt 1    0.15  1  crni  P1    CMO   VSS
+XSCP2P plvt 2    0.35  1  crpi  P1B   CMO   VDD
+XSCN2P plvt 2    0.35  1  crni  P1B   CMO   VDD
 """
 
 # OTA1 capacitors: name, w, top, bottom
 OTA1_CAPS = """
 XCSP   8    OUTP  CMO
 XCSN   8    OUTN  CMO
-XCRP   8    crpo  crpi
-XCRN   8    crno  crni
+XCRP   11.4 crpo  crpi
+XCRN   11.4 crno  crni
 """
 
 # OTA1 rows, from the summing nodes up; "ABBA" interdigitates two devices
