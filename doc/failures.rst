@@ -98,20 +98,37 @@ input pair, l=2 top sources and a 1 pF load brought it to 89.4 µV at ff_cold, a
 1.5 pF load of 4.7 to 81.8 µV.
 
 1.14 Start-up slower than its window (open)
--------------------------------------------
+--------------------------------------------
 At ss_cold the cascode-bias follower could not lift VBNC while IREF charged
 10 to 20 pF of bottom-source gates, and both common modes needed 3.70 µs. A
 low-Vt follower gave 2.95 µs, and equal refresh capacitors 2.92 µs. A start-up
 injector on VBNC was added next. Its first form stayed on in steady state,
 because one gate sat at VDD and a regular-Vt device did not turn off, so 16 to
 48 µA went into VBNC and OTA1's gain fell to 36 to 69 dB; its gates are now on
-IREF and the device is low-Vt. The bias now starts in time, but OTA1's output
-common mode rests 14 to 19 mV from VCM, because the CMFB controls a quarter of
-the bottom current, so the 20 mV window is reached late: 3.98 µs at tt,
-3.21 µs at ss_hot and 3.26 µs at ss_cold. At ff_cold the common mode rests
-31 mV off and never enters the window. The next step is to centre the fixed
-bottom sources (XMBP, XMBN) or to raise the CMFB share as in OTA2, which rests
-within 8 mV of VCM.
+IREF and the device is low-Vt. The bias then started in time, but OTA1's
+output common mode rested 14 to 21 mV from VCM, so the 20 mV window was
+reached late: 3.98 µs at tt, 3.21 µs at ss_hot and 3.26 µs at ss_cold, and
+never at ff_cold.
+
+OTA1's tail has no cascode, so with its drain 0.31 V (ss_cold) to 0.80 V
+(ff_cold) from VDD against 0.27 to 0.36 V on its reference it carries 1.4 to
+10.9 % more than its ratio. Each side's CMFB part must then sink 0 to 41 µA
+more, which moves CMI up to 21 mV from IREF and the outputs as far from VCM.
+The error follows VDD, so re-ratioing the fixed sources alone (m=130) only
+shifted the spread (-13.3 to +10.6 mV). A third of the bottom current under
+CMFB narrowed it to -6.4 to +5.6 mV but left OTA1 no faster (2.38 µs at
+ss_cold), and doubling the refresh capacitors gave nothing (2.43 µs), because
+the minimum CMFB switches passing 0.73 V were nearly off at ss_cold, so a
+refresh moved only a sixth of its charge. With 40 % under CMFB (fixed m=92,
+CMFB m=62), low-Vt switches (NMOS 1 µm, PMOS 2 µm) and 267 fF refresh
+capacitors, OTA1 rests within 6 mV of VCM and enters the window 1.63 to
+1.78 µs after the ramp starts at the four corners.
+
+The row is still missed, now on OTA2: its output common mode sits at VDD
+from about 1.2 to 2.5 µs, because its CMFB control starts at 0.03 to 0.16 V
+and its 55 fF refresh capacitors lift it 20 to 25 mV a cycle against the
+gates of its CMFB devices, and at ff_cold it rests 15 mV off with ripple up
+to 23 mV. It has the same minimum CMFB switches.
 
 1.15 OTA2 slower at twice OTA1's size
 -------------------------------------
@@ -337,6 +354,34 @@ ngspice's bypass option cut the load time by 26 % but gave an operating point
 with VDD at 1.47 V and the logic at 0.69 V, with no warning. Bypass is off,
 and the post-processing fails a run whose VDD starts more than 50 mV below its
 source.
+
+4.10 Whole run too costly, and no looser setting holds
+------------------------------------------------------
+A 28-period whole run at tt takes 11,800 time points, 18 % of them rejected,
+and 52,300 Newton iterations, with device loading at 75 % of the time. Looser
+settings were compared with the committed ones over the 24 record periods.
+Device bypass set after the operating point (`option bypass=1` after
+`reset`) also applies to the transient's own operating point, which then
+took 2.5 times the iterations, so the run saved only 5 %, and V1 moved by
+0.6 mV in the first record period. An option changed while a transient is
+stopped is not applied on `resume`. trtol = 14 and chgtol = 3e-14 saved about
+20 % of the iterations, and chgtol = 1e-13 saved 39 %, but in each of them a
+coarse StrongARM whose input lay 1.8 mV from its threshold hung for 13 ns or
+never resolved, and chgtol = 3e-14 gave coarse decisions 17 mV on the wrong
+side. abstol = 1e-10 with vntol = 1e-5 saved 3 % and let W drift by 0.7 mV.
+The bench keeps ngspice's default tolerances, and the whole run's cost stays
+open.
+
+4.11 Fine codes depend on the charge tolerance
+----------------------------------------------
+Tightening chgtol from 1e-14 to 3e-15, and then to 1e-15, changed 6 to 9 of
+24 fine codes at tt and at ff_cold, moved V1 by up to 0.6 mV and made W drift
+by 1 to 4 mV a period, at 43 % and 88 % more iterations. Y1, the coarse codes,
+the decision margins and the latch resolution times held. W integrates small
+charge errors until a fine code changes, so the fine codes of a run are not
+fixed by the circuit alone at this level. The residue figure compares each
+fine code with the W and V1 of the same run, so it is not moved by this; the
+SNDR of the full record at a tighter chgtol has not been run.
 
 5. Layout
 =========

@@ -6,7 +6,9 @@
 # modulator's long runs. Fingers that share nets, width and length become one
 # instance with m. Their drain and source areas are averaged, after each
 # finger is turned to the same drain side, so the totals stay as extracted.
-# Parasitic capacitors and nets are kept.
+# The kit's models scale a device's mismatch by the square root of w*l*mult
+# and never read m, so mult repeats the finger count. Parasitic capacitors and
+# nets are kept.
 #
 #   python3 layout/merge_fingers.py IN.spice OUT.spice
 # ==============================================================================
@@ -106,10 +108,11 @@ def merge(lines):
             _, drain, gate, source, body, w, l = item
             area_text = " ".join(f"{a}={fmt(areas[a] / fingers)}" for a in MOS_AREAS)
             merged.append(f"XF{count} {drain} {gate} {source} {body} {model} "
-                          f"{area_text} w={fmt(w)} l={fmt(l)} m={fingers}")
+                          f"{area_text} w={fmt(w)} l={fmt(l)} m={fingers} mult={fingers}")
         else:
             _, top, bottom, w, l = item
-            merged.append(f"XF{count} {top} {bottom} {model} w={fmt(w)} l={fmt(l)} m={fingers}")
+            merged.append(f"XF{count} {top} {bottom} {model} w={fmt(w)} l={fmt(l)} "
+                          f"m={fingers} mult={fingers}")
     return merged
 
 

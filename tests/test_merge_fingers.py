@@ -35,6 +35,7 @@ def test_two_fingers_become_one_instance_with_their_areas():
     (inst,) = instances(merged)
     values = params(inst)
     assert values["m"] == 2
+    assert values["mult"] == 2
     assert values["ad"] * values["m"] == pytest.approx(4)
     assert values["pd"] * values["m"] == pytest.approx(12)
     assert values["as"] * values["m"] == pytest.approx(4)
@@ -71,8 +72,9 @@ def test_mim_units_join_by_plate():
         f"X1 a b {MIM} w=6.92 l=6.92",
         f"X2 a b {MIM} w=6.92 l=6.92",
         f"X3 b a {MIM} w=6.92 l=6.92"))
-    units = sorted((inst[1], inst[2], params(inst)["m"]) for inst in instances(merged))
-    assert units == [("a", "b", 3), ("b", "a", 1)]
+    units = sorted((inst[1], inst[2], params(inst)["m"], params(inst)["mult"])
+                   for inst in instances(merged))
+    assert units == [("a", "b", 3, 3), ("b", "a", 1, 1)]
 
 
 # ------------------------------------------------------------------------------
