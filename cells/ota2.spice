@@ -4,47 +4,51 @@
 
 .subckt ota2 VDD VSS INP INN OUTP OUTN VCM IREF P1 P1B P2 P2B CMO CMI
 
+* Every multiplied device repeats m as mult. The kit divides its mismatch draw
+* by the square root of w*l*mult, and m alone would give the whole device the
+* mismatch of one finger.
+
 * ------------------------------------------------------------------------------
 * Bias from IREF
 * ------------------------------------------------------------------------------
 
 * reference diode, low-voltage cascode; l = 2 as in the bottom sources it sets
-XMR1   ref1  IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMR1C  IREF  VBNC ref1  VSS sky130_fd_pr__nfet_01v8     w=4   l=1          ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMR1   ref1  IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=5   mult=5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMR1C  IREF  VBNC ref1  VSS sky130_fd_pr__nfet_01v8     w=4   l=1                   ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * PMOS wide-swing reference, 20 uA
-XMS1   sink1 IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMS1C  VBP   VBNC sink1 VSS sky130_fd_pr__nfet_01v8     w=4   l=1          ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMP1C  VBP   VBPC pref1 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  m=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMP1   pref1 VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMS1   sink1 IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=5   mult=5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMS1C  VBP   VBNC sink1 VSS sky130_fd_pr__nfet_01v8     w=4   l=1                   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMP1C  VBP   VBPC pref1 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  m=4   mult=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP1   pref1 VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=4   mult=4   ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * top-source reference, regular PMOS for output resistance, 20 uA
-XMS3   sink3 IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMS3C  VBT   VBNC sink3 VSS sky130_fd_pr__nfet_01v8     w=4   l=1          ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMP4C  VBT   VBPC pref4 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.75 m=5   ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMP4   pref4 VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=8   ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMS3   sink3 IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=5   mult=5   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMS3C  VBT   VBNC sink3 VSS sky130_fd_pr__nfet_01v8     w=4   l=1                   ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMP4C  VBT   VBPC pref4 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.75 m=5   mult=5   ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP4   pref4 VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=8   mult=8   ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * PMOS cascode gate, 10 uA; narrow diode leaves the top sources 0.27 V at ss_hot
-XMS2   sink2 IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=2   l=2    m=5   ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMS2C  VBPC  VBNC sink2 VSS sky130_fd_pr__nfet_01v8     w=2   l=1          ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMP2   VBPC  VBPC VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1          ad=0.435  as=0.435  pd=3.58   ps=3.58
+XMS2   sink2 IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=2   l=2    m=5   mult=5   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMS2C  VBPC  VBNC sink2 VSS sky130_fd_pr__nfet_01v8     w=2   l=1                   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMP2   VBPC  VBPC VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1                   ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * Start-up: IREF rises while VBNC is low and lifts VBNC, off once biased. It
 * is low-Vt and wide because at ss_cold a 0.42/1 device took 1.5 us.
-XMST   VDD   IREF VBNC  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5        ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMST   VDD   IREF VBNC  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.5                 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Start-up injector: while VBP sits at VDD the pull-up XSU2 is off, XSU3 on
 * the high IREF holds su low and XSU1 drives VBNC up, so the bias loop starts
 * at once. Biased, XSU2 mirrors about 1 uA against 0.1 uA in XSU3 and su sits at VDD.
-XSU1   VBNC  su   VDD   VDD sky130_fd_pr__pfet_01v8     w=1   l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSU2   su    VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSU3   su    IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XSU1   VBNC  su   VDD   VDD sky130_fd_pr__pfet_01v8     w=1   l=0.5                 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSU2   su    VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=1   l=0.5                 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSU3   su    IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8                  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * NMOS cascode gate, 10 uA; the folding nodes sit near 0.27 V at ss_hot, so
 * W swings 0.46 V differential at 1.62 V with 66 dB left
-XMP3   pref3 VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMP3C  VBNC  VBPC pref3 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  m=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMN2   VBNC  VBNC VSS   VSS sky130_fd_pr__nfet_01v8     w=0.7 l=1.5        ad=0.203  as=0.203  pd=1.98   ps=1.98
+XMP3   pref3 VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=2   mult=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP3C  VBNC  VBPC pref3 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  m=2   mult=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMN2   VBNC  VBNC VSS   VSS sky130_fd_pr__nfet_01v8     w=0.7 l=1.5                 ad=0.203  as=0.203  pd=1.98   ps=1.98
 
 * ------------------------------------------------------------------------------
 * Main amplifier
@@ -53,36 +57,36 @@ XMN2   VBNC  VBNC VSS   VSS sky130_fd_pr__nfet_01v8     w=0.7 l=1.5        ad=0.
 * near 0.08, so the input pair takes most of the current for gm.
 
 * tail, 1.6 mA
-XMT    tail  VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=320 ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMT    tail  VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=320 mult=320 ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * input pair, 800 uA each
-XMIP   dinp  INP  tail  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 m=48  ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMIN   dinn  INN  tail  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 m=48  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMIP   dinp  INP  tail  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 m=48  mult=48  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMIN   dinn  INN  tail  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 m=48  mult=48  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * input cascodes, gates at VSS to track the input pair
-XMICP  foldn VSS  dinp  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  m=32  ad=2.9    as=2.9    pd=20.58  ps=20.58
-XMICN  foldp VSS  dinn  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  m=32  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMICP  foldn VSS  dinp  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  m=32  mult=32  ad=2.9    as=2.9    pd=20.58  ps=20.58
+XMICN  foldp VSS  dinn  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5  m=32  mult=32  ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * top sources, 200 uA each
-XMTP   topp  VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=80  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMTN   topn  VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=80  ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMTP   topp  VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=80  mult=80  ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMTN   topn  VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=80  mult=80  ad=1.45   as=1.45   pd=10.58  ps=10.58
 
 * PMOS cascodes, l = 1 to keep their drain capacitance off W
-XMCPP  OUTP  VBPC topp  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=40  ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMCPN  OUTN  VBPC topn  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=40  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMCPP  OUTP  VBPC topp  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=40  mult=40  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMCPN  OUTN  VBPC topn  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1    m=40  mult=40  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * NMOS cascodes; l = 1 trades folding-node capacitance against gain
-XMCNP  OUTP  VBNC foldp VSS sky130_fd_pr__nfet_01v8     w=4   l=1    m=14  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMCNN  OUTN  VBNC foldn VSS sky130_fd_pr__nfet_01v8     w=4   l=1    m=14  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMCNP  OUTP  VBNC foldp VSS sky130_fd_pr__nfet_01v8     w=4   l=1    m=14  mult=14  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMCNN  OUTN  VBNC foldn VSS sky130_fd_pr__nfet_01v8     w=4   l=1    m=14  mult=14  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * bottom sources, fixed part 730 uA, l = 2 for the folding-node resistance
-XMBP   foldp IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=182 ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMBN   foldn IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=182 ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMBP   foldp IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=182 mult=182 ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMBN   foldn IREF VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=182 mult=182 ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Bottom sources, CMFB part 300 uA, enough gm to hold the output common mode
 * within 10 mV of VCM over the corners
-XMBCP  foldp CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=75  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMBCN  foldn CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=75  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMBCP  foldp CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=75  mult=75  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMBCN  foldn CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=2    m=75  mult=75  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB

@@ -141,18 +141,11 @@ XT1RN T1N P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XT1SP T1P P2E SUMN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT1SN T1N P2E SUMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Fine DAC, tops on the summing node in P1E, VCMI in P2. XCXP and XCXN add
-* 1 pF to the tops, so OTA2's feedback factor in P1 falls from about 0.3 to
-* about 0.08 and its P1 crossover stays below the folding-node pole. In P2 the tops
-* are off the summing node, so the transfer keeps its speed, and their bottom
-* plates sit on VSS, so they move no signal charge.
+* Fine DAC, tops on the summing node in P1E, VCMI in P2
 XTFSP TFP P1E SUMN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTFSN TFN P1E SUMP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTFRP TFP P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTFRN TFN P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-XCXP TFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCXN TFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 XF0 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU0 FUB0 FD0 FDB0 residue_finebit
 XF1 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU1 FUB1 FD1 FDB1 residue_finebit
@@ -170,9 +163,16 @@ XF12 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU12 FUB12 FD12 FDB12 residue_finebi
 XF13 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU13 FUB13 FD13 FDB13 residue_finebit
 XF14 TFP TFN VDD VSS VREFP VREFN VCM P2 P2B FU14 FUB14 FD14 FDB14 residue_finebit
 
-* W load, 0.15 pF a side, for OTA2's margin in P1
-XCLP WP VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
-XCLN WN VSS sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+* P1 load on W, 0.85 pF a side, for OTA2's margin in P1, where its feedback
+* factor is near 0.3. Every capacitor on the summing node is reset and carries
+* OTA2's offset into Cf, so the margin is bought on the output, where it moves
+* no charge into Cf. The bottom plates float in P2, so the transfer sees only
+* their parasitics, and W carries no fixed load. The narrow ground switch is a
+* series resistor whose zero lifts the margin at ss_cold.
+XCWLP WP WLP sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XCWLN WN WLN sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5
+XSWLP WLP P1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWLN WLN P1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback capacitors: 16 units a side
 XCFP1 SUMN FBP VSS residue_mim8
@@ -188,6 +188,9 @@ CWTN T1N VSS 10f
 * estimate: OTA2 output wiring, moved here from the OTA cell
 CWWP WP VSS 20f
 CWWN WN VSS 20f
+* estimate: P1 load bottom plates, 8 % of 0.85 pF
+CWLBP WLP VSS 68f
+CWLBN WLN VSS 68f
 
 XOTA VDD VSS SUMP SUMN WP WN VCM IREF P1 P1B P2 P2B CMO CMI ota2
 .ends residue

@@ -128,7 +128,13 @@ The row is still missed, now on OTA2: its output common mode sits at VDD
 from about 1.2 to 2.5 µs, because its CMFB control starts at 0.03 to 0.16 V
 and its 55 fF refresh capacitors lift it 20 to 25 mV a cycle against the
 gates of its CMFB devices, and at ff_cold it rests 15 mV off with ripple up
-to 23 mV. It has the same minimum CMFB switches.
+to 23 mV. It has the same minimum CMFB switches. Its CMFB gates hold about
+10 pF against 55 fF sense and refresh capacitors. Refresh capacitors of
+440 fF with low-Vt switches as in OTA1 gave 2.75 µs at tt but 3.31 µs at
+ss_cold, where OTA2 then rested 26 to 31 mV below VCM; 440 fF with the
+minimum switches left it 43 to 53 mV off, and 220 fF with low-Vt switches
+gave 3.70 µs at tt and 3.96 µs at ss_cold. None is kept. A smaller CMFB gate
+load, or a start-up path that presets OTA2's CMFB control, is the next step.
 
 1.15 OTA2 slower at twice OTA1's size
 -------------------------------------
@@ -144,9 +150,10 @@ drop 0.125 % of VREF under the ladder current. The bench now takes VREF as
 measured. What is left is static: OTA2's gain at the W swing, about 66 dB at
 ss_hot, with a feedback factor near 0.07 leaves about 0.7 %. OTA2 at 1.1 mA
 gave 1.67 % at ss_hot, at 1.6 mA 1.07 %, and with the comparator switches
-four times wider 1.21 %. The loads added for the P1 margins (see 4.7) give
-0.63 % at tt, 1.51 % at ss_hot, 0.89 % at ss_cold and 0.38 % at ff_cold. More
-gain at the swing, or a larger feedback factor in P2, is needed.
+four times wider 1.21 %. The loads added for the P1 margins (see 4.7) gave
+0.63 % at tt, 1.51 % at ss_hot, 0.89 % at ss_cold and 0.38 % at ff_cold, and
+with OTA2's P1 load moved onto W (see 1.18) it reads 0.60, 1.41, 0.86 and
+0.36 %. More gain at the swing, or a larger feedback factor in P2, is needed.
 
 1.17 OTA1 gain falls at large swing
 -----------------------------------
@@ -160,12 +167,37 @@ With mismatch, the transfer bench read 1.8 to 43 % over 20 samples at a
 crossing corner (ss, -40 °C, 1.62 V, nominal passives), against 0.65 % for the
 nominal circuit there. OTA2's offset holds its summing node away from VCMI,
 and every cycle C1 (in P2) and the fine-DAC tops with their 1 pF load (in P1)
-are reset to VCMI and dumped onto that node, so each transfer adds about
-19 times the offset to W. A constant added to every transfer leaves the
-output as DC through the recombination's (1 - 1/z), but it shifts W and eats
-the fine range that absorbs comparator offsets. The 1 pF load on the fine-DAC
-tops accounts for 11 of the 19, so the P1 margin of OTA2 must be found
-another way.
+are reset to VCMI and dumped onto that node, so each transfer added about
+18.6 times the offset to W (measured with a 2 mV source in series with the
+input at tt). A constant added to every transfer leaves the output as DC
+through the recombination's (1 - 1/z), but it shifts W and eats the fine
+range that absorbs comparator offsets.
+
+Without the 1 pF the P1 margin fell to 41.4° at tt. A capacitor between WP
+and WN through low-Vt transmission gates in P1 gave 64.0° (0.25 pF) and 77.2°
+(0.5 pF) at tt, but only 57.1° at ss_cold with 0.35 pF, where gates passing
+0.9 V at 1.62 V are weak. A capacitor a side with its bottom plate switched to
+VSS in P1 through a 4 µm NMOS needed 1 pF for 66.6° at ss_cold. Through a
+1 µm switch, whose resistance puts a zero near the crossover, 0.7 pF met every
+margin, but with the fixed 0.15 pF kept on W the transfer slowed to 1.59 % at
+ss_hot. Now W carries 0.85 pF a side in P1 alone, through the 1 µm switch,
+with its bottom plate floating in P2 and no fixed load. The multiplication is
+C1/Cf plus the fine DAC, 9.05 instead of 18.6, and the 20 samples at tt read
+0.24 to 3.17 %, 16 of them over 0.5 %. A larger input pair would lower the
+offset by only the square root of its area and add gate capacitance that
+lowers the feedback factor in P2 (see 1.16). Storing the offset needs a phase
+in which OTA2 is free, and OTA2 works in both, so it would need the fine DAC
+moved into P2 and new phases from the clock generator. The row stays open.
+
+1.19 Mismatch of multiplied devices drawn for one finger
+--------------------------------------------------------
+The kit's models scale each device's threshold and MIM mismatch by the square
+root of w*l*mult and never read m, so an instance with m alone drew the
+mismatch of one finger. OTA2's input pair (m=48) showed an offset sigma of
+9.46 mV, against 1.35 mV with mult repeating m, in a DC bench of 40 seeds at
+tt. Every multiplied device of OTA2, and every joined instance of the drawn
+integrator's extraction, now repeats m as mult. OTA1's schematic is judged
+by LVS against its layout and has no mismatch bench, so it keeps m alone.
 
 2. Clock generator, DAC logic and bootstrap
 ===========================================
@@ -338,8 +370,9 @@ settling error reads 0.12 % at tt, 0.18 % at ss_hot, 0.25 % at ss_cold and
 With the repaired OTAs, a 1 pF load on V1 and no fixed load on W, every miss
 was in P1: OTA1 55.3° at ss_cold, OTA2 48.8 to 56.8°. OTA1's load is 1.5 pF a
 side. OTA2 got 1 pF on the fine-DAC tops, which lowers its feedback factor in
-P1 alone, wider fine-top switches and 0.15 pF a side on W. The margins are
-61.4 to 69.0° for OTA1 and 61.3 to 72.1° for OTA2.
+P1 alone, wider fine-top switches and 0.15 pF a side on W. The margins were
+61.4 to 69.0° for OTA1 and 61.3 to 72.1° for OTA2. The fine-top load was
+later moved onto W (see 1.18).
 
 4.8 Metastable latches at the start of the whole run
 ----------------------------------------------------
