@@ -184,9 +184,9 @@ circuit as built.
 
 The first whole-circuit cut was reviewed on its netlists, its benches and the
 waveforms of a clean-clone CI run, with extra whole runs of 24 periods under
-other integration settings. Figures in the last column are from
-``signoff sim`` runs of the commit that closed each finding, on the schematic
-unless marked extracted.
+other integration settings. Figures in the last column are from the run
+they name, or else from ``signoff sim`` runs of the commit that closed each
+finding, on the schematic unless marked extracted.
 
 .. list-table::
    :header-rows: 1
@@ -206,14 +206,15 @@ unless marked extracted.
      - OTA1 and OTA2 are cells of their own. OTA1 has 200 µA output branches
        and wider integrator switches; OTA2 a 1.6 mA tail, 200 µA branches and
        l=1 PMOS cascodes. The P1 margins are held by a 1.5 pF load on V1 and
-       by 1 pF on the fine-DAC tops, which lowers OTA2's feedback factor in P1
-       alone.
-     - ``settle``: 0.006 to 0.031 % on the schematic, 0.006 to 0.025 %
-       extracted; ``stab``: OTA1 61.4 to 69.0°, OTA2 61.3 to 72.1°. The new
-       ``xfer`` bench and its ``transfer`` row (0.5 %) still miss at tt,
-       ss_hot and ss_cold (0.63 to 1.51 %), a static error of OTA2's gain at
-       the W swing, and stand in ``signoff/pending``. Residue row of the whole
-       bench.
+       by 0.85 pF a side switched onto W in P1 alone, which moves no charge
+       into Cf (an earlier 1 pF on the fine-DAC tops multiplied OTA2's offset
+       18.6 times per transfer).
+     - CI run of commit 1636ffc: ``settle`` 0.004 to 0.019 % on the
+       extracted integrator; ``stab`` OTA1 62.1 to 69.1° (extracted), OTA2
+       64.1 to 80.0°. The new ``xfer`` bench and its ``transfer`` row
+       (0.5 %) still miss at tt, ss_hot and ss_cold (0.60 to 1.41 %), a
+       static error of OTA2's gain at the W swing, and stand in
+       ``signoff/pending``. Residue row of the whole bench.
    * - F2
      - With trapezoidal integration at a 0.2 ns step limit, 1 coarse decision
        in 23 disagrees with V1 by 23 mV; at 0.5 ns 8 in 23, at 1 ns 19 in 23.
@@ -230,8 +231,12 @@ unless marked extracted.
      - serious
      - Warm-up cut from 16 to 4 periods from a latched start. The logic
        (620 MOSFETs) was found at its minimum for its timing, and device
-       bypass gave a false operating point. The converged run is still about
-       57 CPU-min at ff_cold.
+       bypass gave a false operating point. Looser trtol, chgtol, abstol and
+       bypass in the transient alone were each compared over 24 record
+       periods, and each left a coarse latch hung or W off by more than
+       0.5 mV. The drawn integrator's extraction is simulated with its
+       parallel fingers joined, which keeps the run as long as on the
+       schematic.
      - Not met: the run time stands in ``signoff/pending`` and the README
        with its run.
    * - F4
@@ -243,8 +248,9 @@ unless marked extracted.
      - Both OTA common modes within 20 mV of VCM only after 2.39 µs at
        ss_cold, against 2.0 µs.
      - serious
-     - A low-Vt cascode-bias follower and a start-up injector on VBNC; the
-       bias now starts in time, but OTA1's common mode rests 14 to 19 mV from
-       VCM.
-     - Not met: ``startup`` reads 3.2 to 4.0 µs and stands in
-       ``signoff/pending`` with its attempts.
+     - A low-Vt cascode-bias follower and a start-up injector on VBNC. OTA1
+       has 40 % of its bottom current under CMFB, low-Vt CMFB switches and
+       267 fF refresh capacitors, and rests within 6 mV of VCM. OTA2's CMFB
+       control still moves too slowly after power-up.
+     - Not met: ``startup`` reads 3.3 to 4.0 µs in the CI run of commit
+       1636ffc and stands in ``signoff/pending`` with its attempts.

@@ -32,9 +32,12 @@ the top-plate and DAC switches, and Cs and Ci as 60 units of 100 fF in a
 common centroid with a ring of 38 dummies) is drawn by `layout/integrator.py`,
 a klayout.db script whose device table follows `cells/ota1.spice`. The input
 pair, the cascodes and the current sources are interdigitated. `make layout`
-writes `build/gds/integrator.gds`; nothing built is committed. It measures
-77,680 µm² and is clean in Magic's and KLayout's DRC and matched by netgen
-(run of commit c2e0b53).
+writes `build/gds/integrator.gds`, and `make extraction` extracts it with
+Magic through `signoff extract` and joins the parallel fingers of that
+netlist into instances with m (`layout/merge_fingers.py`), which every
+modulator bench that holds the integrator simulates. Nothing built is
+committed. The integrator measures 78,024 µm² and is clean in Magic's and
+KLayout's DRC and matched by netgen (run of commit 1636ffc).
 
 ![Layout of the first integrator](doc/integrator_layout.png)
 
@@ -58,60 +61,65 @@ The top cell `amants` has the following ports.
 
 ## 3. Results
 
-The figures below come from the run of `bash .ci/run` on commit c2e0b53 in a
+The figures below come from the run of `bash .ci/run` on commit 1636ffc in a
 clean clone with an empty HOME, whose `signoff run signoff/amants.toml` ended
-`SIGNOFF FAIL` on the input switch's HD3 at ff_cold alone (see below) and
-whose `signoff run signoff/integrator.toml` ended `SIGNOFF PASS`. Every
-modulator figure is from the schematic on transistors, with junction areas and
-estimated wire and plate loads in the blocks not yet drawn. The drawn
-integrator's settling is from its extracted layout; in the modulator's benches
-the integrator is still its schematic, now without estimated loads, because
-its extraction would make the whole run outlast CI (see 5). The corners are tt
-(27 °C, 1.8 V), ss_hot (85 °C, 1.62 V), ss_cold (-40 °C, 1.62 V) and ff_cold
-(-40 °C, 1.98 V); the noise row is taken at 85 °C at every corner. The power
-figures off tt are printed by the same whole runs, whose power row is judged at
-tt alone.
+`SIGNOFF OPEN` (every failing row is in `signoff/pending`) and whose `signoff
+run signoff/integrator.toml` ended `SIGNOFF PASS`. In the whole, settle, stab,
+noise and startup benches the integrator is the drawn layout's extraction by
+Magic with its parallel fingers joined; those rows are marked extracted. The
+other blocks are schematics on transistors with junction areas and estimated
+wire and plate loads. The gain bench simulates OTA1's and OTA2's schematics,
+and the transfer bench holds no integrator. The corners are tt (27 °C,
+1.8 V), ss_hot (85 °C, 1.62 V), ss_cold (-40 °C, 1.62 V) and ff_cold (-40 °C,
+1.98 V); the noise row is taken at 85 °C at every corner. The power figures
+off tt are printed by the same whole runs, whose power row is judged at tt
+alone.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR of the 128-sample record, dB (whole) | ≥ 52 at tt, ≥ 48 | 63.7 | 65.3 | 66.7 | 66.1 | met |
-| fine code against its residue, LSB (whole) | ≤ 1 | 0.534 | 0.539 | 0.727 | 0.531 | met |
-| Q1 and coarse decisions over 30 mV wrong, count (whole, project row) | 0 | 0 | 0 | 0 | 0 | met |
-| power, mW (whole) | ≤ 10 at tt | 8.19 | 7.13 | 6.90 | 9.31 | met |
-| integrator settling error, % (settle, schematic) | ≤ 0.05 | 0.0068 | 0.031 | 0.0057 | 0.0032 | met |
-| integrator settling error, % (settle, extracted integrator) | ≤ 0.05 | 0.025 | 0.0067 | 0.018 | 0.0027 | met |
-| OTA1 phase margin, lower phase, ° (stab) | ≥ 60 | 69.0 | 66.1 | 61.4 | 65.6 | met |
-| OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 67.8 | 72.6 | 69.5 | 62.1 | met |
-| CMFB1 phase margin, ° (stab) | ≥ 45 | 86.4 | 85.7 | 98.7 | 89.0 | met |
-| CMFB2 phase margin, ° (stab) | ≥ 45 | 78.2 | 73.6 | 66.7 | 79.6 | met |
-| input-referred noise in band at 85 °C, µVrms (noise, estimate from .noise and kT/C) | ≤ 90 | 72.8 | 63.1 | 63.1 | 81.8 | met |
-| start-up of both OTA common modes, µs (startup) | ≤ 2 | 3.98 | 3.21 | 3.26 | none | missed |
-| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.64 | 1.54 | 0.91 | 0.38 | missed |
-| stage-2 transfer error, 20 mismatch samples, % (xfer, project row) | ≤ 0.5 | 2.5 to 46.9 | | | | missed |
-| OTA1 open-loop gain, dB (gain, project row) | ≥ 66 | 72.4 | 69.5 | 72.3 | 73.4 | met |
+| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 57.5 | 58.1 | 56.6 | 58.7 | met |
+| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.547 | 0.589 | 0.931 | 0.494 | met |
+| Q1 and coarse decisions over 30 mV wrong, count (whole, extracted, project row) | 0 | 0 | 0 | 0 | 0 | met |
+| power, mW (whole, extracted) | ≤ 10 at tt | 8.24 | 7.17 | 6.94 | 9.37 | met |
+| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0188 | 0.0040 | 0.0094 | 0.0074 | met |
+| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0190 | 0.0038 | 0.0094 | 0.0110 | met |
+| OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 69.1 | 67.6 | 62.1 | 64.8 | met |
+| OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 76.3 | 80.0 | 64.1 | 69.5 | met |
+| CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 88.1 | 85.7 | 83.6 | 89.9 | met |
+| CMFB2 phase margin, ° (stab) | ≥ 45 | 84.2 | 84.3 | 83.5 | 83.8 | met |
+| input-referred noise in band at 85 °C, µVrms (noise, extracted, estimate from .noise and kT/C) | ≤ 90 | 73.0 | 64.4 | 64.4 | 81.2 | met |
+| start-up of both OTA common modes, µs (startup, extracted) | ≤ 2 | 3.68 | 3.31 | 3.84 | 3.95 | missed |
+| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.60 | 1.41 | 0.86 | 0.36 | missed |
+| stage-2 transfer error, 20 mismatch samples, % (xfer, project row) | ≤ 0.5 | 0.24 to 3.17 | | | | missed |
+| OTA1 open-loop gain, dB (gain, project row) | ≥ 66 | 72.3 | 69.4 | 72.3 | 73.3 | met |
 | OTA2 open-loop gain, dB (gain, project row) | ≥ 66 | 70.7 | 70.3 | 72.1 | 70.4 | met |
-| input switch HD3, full scale, dBc (bootlin, project row, tightened tolerances, see below) | ≤ -80 | -106.8 | -106.8 | -111.7 | -96.8 | met |
+| input switch HD3, full scale, dBc (bootlin, project row) | ≤ -80 | -106.8 | -106.6 | -111.8 | -96.8 | met |
 | smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.65 | 1.80 | 1.74 | 1.07 | met |
 | comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.04 | 4.78 | met |
 
 The whole runs are noiseless transients of 4 + 128 periods of a -6 dBFS,
 781.25 kHz sine; power counts the supply and the four reference sources.
-At ff_cold the OTA common mode rests 31 mV from VCM and never enters the
-start-up window. The transfer misses on OTA2's gain at the W swing, and under
-mismatch on OTA2's offset, which the capacitors reset onto its summing node
-multiply about 19 times (design failures, 1.16 and 1.18). The HD3 figure at
-ff_cold read -73.3 dBc in that CI run (-83.0, -93.4 and -98.9 dBc at the
-other corners), which was the bench's numerical floor: the fit's residue was a
-staircase of about 0.2 mV from ngspice's default tolerances. The bench now runs
-at tighter ones (see the design failures, 2.7), and the figures in the table
-come from `signoff sim signoff/amants.toml bootlin` at each corner on the
-committed bench, run on 2026-12-21 after that CI run. The binding SNDR of 64 dB
-comes from the model, which is not built yet. Every row not met, and every
-part not built, stands in `signoff/pending`.
+The record's SNDR was 63.7 to 66.7 dB in the CI run of commit c2e0b53
+(integrator schematic, OTA2's P1 load on the fine-DAC tops), and is 56.6 to
+58.7 dB here. On 128 samples this estimate spreads over about 15 dB with the
+record's phase even for an ideal modulator, and the fine codes of a run move
+with ngspice's charge tolerance (design failures, 'Fine codes depend on the
+charge tolerance'), so the row shows only that the second stage cancels E1;
+the binding SNDR of 64 dB comes from the model, which is not built yet. The
+residue at ss_cold rose from 0.727 to 0.931 LSB in the same step, within its
+limit; its cause has not been analysed. Start-up misses on OTA2's CMFB, which
+holds W at VDD until about 2.5 µs after the ramp starts, while OTA1 now
+enters its window at 1.63 to 1.78 µs. The transfer misses on OTA2's gain at
+the W swing, and under mismatch on OTA2's offset, which the capacitors reset
+onto its summing node multiply about 9 times (design failures, 'Stage-2
+transfer short of its 0.5 %' and 'OTA2's offset multiplied by the fine-DAC top
+load'). Every row not met, and every part not built, stands in
+`signoff/pending`.
 
-The drawn integrator is 77,680 µm² with 9,265 fF of extracted wiring
+The drawn integrator is 78,024 µm² with 9,350 fF of extracted wiring
 capacitance; its layout fault (a dropped via row under the body taps) is
-caught by LVS.
+caught by LVS. The comparator fault (its preamplifier pair at minimum size)
+reads 35.8 to 36.3 mV of offset sigma and is caught by the comparator row.
 
 ## 4. Use
 
@@ -120,6 +128,7 @@ These commands cover normal use:
 ```
 make sim        # the whole modulator on transistors at tt, printing its figures
 make layout     # the first integrator's GDS in build/gds
+make extraction # its extraction with the fingers joined, for the modulator's benches
 make test       # what CI runs: the measurement tests, the layout, then both sign-off runs
 make crossings  # each block's shortest bench at the corner crossings, outside CI
 ```
@@ -145,28 +154,33 @@ installs the Python packages.
 
 The whole-modulator bench is the longest run. It integrates with Gear at a
 0.25 ns step limit, chosen against runs at half the step (design failures,
-4.5), and starts with every latch decided, so 4 warm-up periods precede the
-128-period record. On 2026-12-21, 26 periods at tt on one thread took
-654 s of CPU with this setting on the netlist before the OTA repair, and the
-full run took 48.5 CPU-min at tt and 56.9 at ff_cold with Gear at 0.5 ns. The
-bench is allowed 95 minutes.
+'Coarse codes wrong in the whole modulator'), and starts with every latch
+decided, so 4 warm-up periods precede the 128-period record. Looser trtol,
+chgtol and abstol, and device bypass in the transient alone, were compared
+with it over 24 record periods on 2026-12-21, and each left a coarse latch
+hung or W off by more than 0.5 mV (design failures, 'Whole run too costly,
+and no looser setting holds'). The drawn integrator's extraction holds
+1,081 MOSFETs and 106 MIM units, one a drawn finger or unit; joined into 104
+instances, it kept a 28-period run at tt at 11.4 min against 10.9 min with
+the schematic. The bench is allowed 95 minutes, and the stability bench 60,
+because its operating point with the extraction once took 8 min of gmin
+stepping at ff_cold.
 
-The clean-clone CI run of commit c2e0b53 (`bash .ci/run` on 8 cores, empty
-HOME) took 71 min 31 s of wall time and 347 min of CPU, of which the four
-whole runs set the wall time. Read from the process list during that run, the
-ss_hot whole run ended first, and the ff_cold one, the slowest, took between 55
-and 60 min of CPU. This misses the specification's aim of 30
-minutes, and the converged whole run misses its own aim of 30 CPU-min at the
+The clean-clone CI run of commit 1636ffc (`bash .ci/run` on 8 cores, empty
+HOME) took 80 min 27 s of wall time and 384 min of CPU, of which the four
+whole runs set the wall time; read from the process list during that run,
+they took between about 47 CPU-min (ss_hot) and 62 (ff_cold). The corner
+crossings ran on the same machine during that run, so its times are slightly
+longer than those of an idle machine. This misses the specification's aim of
+30 minutes, and the whole run misses its own aim of 30 CPU-min at the
 slowest corner; both stand in `signoff/pending`. On a 2-core machine the same
-CPU total would exceed CI's 120-minute limit. The extracted integrator holds 869 MOSFETs,
-one a drawn finger, where its schematic has 90 instances with m, which would
-take the whole modulator from 1,731 to about 2,500 MOSFETs; the modulator's
-benches therefore still simulate the integrator's schematic, and that too is
-listed.
+CPU total would exceed CI's 120-minute limit.
 
 ## 6. Documents
 
-- `doc/design_review.rst`: the findings of the plan's reviews, their fixes and
-  the tests or runs that cover them.
-- `doc/failures.rst`: each design failure met, with its cause and fix.
-- `doc/crossings.rst`: the blocks' short benches at the corner crossings.
+- Amants design review of the plan (`doc/design_review.rst`): the findings of the plan's
+  reviews, their fixes and the tests or runs that cover them.
+- Amants design failures (`doc/failures.rst`): each design failure met, with
+  its cause and fix.
+- Amants corner crossings (`doc/crossings.rst`): the blocks' short benches at
+  the corner crossings.
