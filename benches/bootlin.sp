@@ -31,8 +31,8 @@ XCLK vdd 0 clk p1 p1b p1e p1eb p1d p1db p2 p2b p2e p2eb sa sb clockgen
 * switches and capacitors as in the integrator
 XBSP vdd 0 p1 p1b inp bsp bootstrap
 XBSN vdd 0 p1 p1b inn bsn bootstrap
-XCSP tsp bsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10
-XCSN tsn bsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10
+XCSP tsp bsp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10 mult=10
+XCSN tsn bsn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10 mult=10
 XTRP tsp p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTRN tsn p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

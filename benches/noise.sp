@@ -36,7 +36,7 @@ BHELD held 0 v = v(v1p) - v(xint.sumn) - v(v1n) + v(xint.sump)
 * Cs of one side at this corner, with a resistor for its kT/C
 VCS cstop 0 dc 0 ac 1
 RCS cstop csmid 1k
-XCS csmid 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10
+XCS csmid 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=10 mult=10
 
 * The extracted integrator's operating point needs more than the default 100
 * DC iterations; with fewer, gmin and source stepping both give up and the

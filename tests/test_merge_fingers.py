@@ -28,32 +28,32 @@ def wrap(*body):
 # ------------------------------------------------------------------------------
 # Joining
 # ------------------------------------------------------------------------------
-def test_two_fingers_become_one_instance_with_their_areas():
-    merged = merge(wrap(
-        f"X0 a b c vss {NFET} ad=1 pd=4 as=2 ps=6 w=4 l=2",
-        f"X1 a b c vss {NFET} ad=3 pd=8 as=2 ps=6 w=4 l=2"))
+def joined(*fingers):
+    """The one instance that the fingers become, with its summed areas."""
+    merged = merge(wrap(*fingers))
     (inst,) = instances(merged)
     values = params(inst)
+    totals = {area: values[area] * values["m"] for area in ("ad", "as", "pd", "ps")}
+    return merged, inst, values, totals
+
+
+def test_two_fingers_become_one_instance_with_their_areas():
+    merged, _, values, totals = joined(
+        f"X0 a b c vss {NFET} ad=1 pd=4 as=2 ps=6 w=4 l=2",
+        f"X1 a b c vss {NFET} ad=3 pd=8 as=2 ps=6 w=4 l=2")
     assert values["m"] == 2
     assert values["mult"] == 2
-    assert values["ad"] * values["m"] == pytest.approx(4)
-    assert values["pd"] * values["m"] == pytest.approx(12)
-    assert values["as"] * values["m"] == pytest.approx(4)
+    assert totals == pytest.approx({"ad": 4, "as": 4, "pd": 12, "ps": 12})
     assert "Cw0 a vss 1e-15" in merged
 
 
 def test_finger_with_drain_and_source_swapped_keeps_its_areas_on_its_nets():
-    merged = merge(wrap(
+    _, inst, _, totals = joined(
         f"X0 a b c vss {NFET} ad=1 pd=4 as=5 ps=9 w=4 l=2",
-        f"X1 c b a vss {NFET} ad=7 pd=11 as=3 ps=6 w=4 l=2"))
-    (inst,) = instances(merged)
-    values = params(inst)
+        f"X1 c b a vss {NFET} ad=7 pd=11 as=3 ps=6 w=4 l=2")
     assert inst[1:5] == ["a", "b", "c", "vss"]
     # net a: 1 + 3, net c: 5 + 7
-    assert values["ad"] * 2 == pytest.approx(4)
-    assert values["as"] * 2 == pytest.approx(12)
-    assert values["pd"] * 2 == pytest.approx(10)
-    assert values["ps"] * 2 == pytest.approx(20)
+    assert totals == pytest.approx({"ad": 4, "as": 12, "pd": 10, "ps": 20})
 
 
 def test_fingers_on_other_gates_or_lengths_stay_apart():
