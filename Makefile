@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/amants.toml
 CORNER  ?= tt
 
-.PHONY: sim test pytest signoff bench crossings layout extraction picture clean
+.PHONY: sim test pytest signoff bench crossings layout extraction picture clean model datasheet
 
 # whole modulator at one corner
 sim: extraction
@@ -46,6 +46,29 @@ extraction: layout
 
 picture: layout
 	$(PYTHON) layout/render.py build/gds/integrator.gds doc/integrator_layout.png
+
+# the model bench at one corner: its block runs, then the model
+model: extraction
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# datasheet tables and curves from the last sign-off run
+DATASHEET_RUN ?= the last signoff run
+datasheet:
+	$(PYTHON) doc/tables.py build/signoff/amants/spec "$(DATASHEET_RUN)"
+	$(PYTHON) doc/plots.py build/signoff/amants/spec/model/tt build/signoff/amants/spec/whole/tt doc
+
+# recombination logic: test cases, Icarus testbench, and the stock flow
+# into build/flow timed at its slow and fast corners
+.PHONY: cases logic flow
+
+cases:
+	$(PYTHON) scripts/write_cases.py
+
+logic:
+	$(PYTHON) benches/logic_bench.py
+
+flow:
+	$(PYTHON) benches/logic_flow.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -105,7 +105,7 @@ reset
 save v(vdd) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vcmi_source)
 save i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi)
 save v(p1d) v(xdut.p1e) v(y1d1) v(y1d0) v(c0) v(c1) v(c2) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14)
-save v(xdut.v1p) v(xdut.v1n) v(xdut.wp) v(xdut.wn)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.wp) v(xdut.wn) v(inp) v(inn)
 * 4 warm-up periods and the 129 captures of the record. From the latched start
 * the supply power settles within the first period.
 tran 0.1n 6.65u 0 0.25n

@@ -4,7 +4,8 @@
 """Reads whole.raw from the run folder and prints residue_lsb, sndr_db,
 power_mw, the number of codes that are not clean thermometers and the number of
 Q1 and coarse decisions on the wrong side of V1. Any missing vector, short
-record or unsettled code bit is an error."""
+record or unsettled code bit is an error. Returns the input, V1 and Y1 of each
+transfer for the model's replay."""
 
 import os
 import sys
@@ -85,12 +86,17 @@ def main(run_folder):
     print(f"decisions_off = {decisions_off(differential['v1'], q1_bits, coarse_bits)}")
     print(f"decisions_worst_mv = {worst_mv(differential['v1'], q1_bits, coarse_bits):.2f}")
 
+    # the input as Cs holds it when P1E opens the bottom plate
+    held = (sample(time, vector(data, "v(inp)"), transfers)
+            - sample(time, vector(data, "v(inn)"), transfers))
+
     window = (time >= captures[0]) & (time <= captures[-1])
     power = np.zeros_like(time)
     for name in SUPPLIES:
         power -= vector(data, f"v({name}_source)") * vector(data, f"i(v{name})")
     average = np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0])
     print(f"power_mw = {1e3 * average:.4f}")
+    return {"x": held, "v1": differential["v1"], "y1": y1_t}
 
 
 if __name__ == "__main__":

@@ -36,7 +36,10 @@ one is an error in the plan's text or budget.
      - C1, Cf, the coarse segments and the fine DAC are all built from one
        6.25 fF cell (``residue_mim8`` and ``residue_finebit``).
      - Model SNDR at ss_hot, ss_cold and ff_cold, and a model case with the
-       unit ratio 7 % off that must fail the SNDR row (*to come*).
+       unit ratio 7 % off that must fail the SNDR row
+       (``tests/test_model.py``: 62.0 and 62.3 dB); the planted fault
+       ``cf_unit_extra`` (one Cf unit too many) must fail the model's SNDR
+       row at every corner.
    * - R2
      - With thresholds up to ±0.7 V on the preamplifier, the outermost fine
        comparator decides on its own offset at ss_cold and 1.62 V.
@@ -59,7 +62,9 @@ one is an error in the plan's text or budget.
      - serious
      - Y1D register at the P2 rise; Y1D, C and F captured at the P1D rise.
      - Function rows of the whole bench; slip tests in
-       ``tests/test_codes.py``; a slip case in the logic bench (*to come*).
+       ``tests/test_codes.py`` and ``tests/test_model.py`` (below 45 dB); the
+       logic bench's Y1 slip case, which must fail, and the planted fault
+       ``y1_registered_twice``.
    * - R5
      - The distance between F and W at the fine strobe reads 0.5 LSB even
        with OTA2 settling 5 % short.
@@ -74,23 +79,24 @@ one is an error in the plan's text or budget.
      - serious
      - The model replays the circuit's codes and input and compares u sample
        by sample.
-     - Model agreement row and a replay test with a known gain error
-       (*to come*).
+     - Model agreement row of the whole bench, and a replay test with a
+       known 5 % gain error in ``tests/test_model.py``.
    * - R7
      - OTA2 with 55 dB of gain and a 40 MHz crossover leaves a 3.4 % transfer
        error.
      - serious
      - A0 of at least 66 dB, crossover of at least 55 MHz, the whole of P2
        for the transfer.
-     - ``stab`` bench (OTA2 margin in both phases); OTA2's settling in the
-       model at every corner (*to come*).
+     - ``stab`` bench (OTA2 margin in both phases); OTA2's transfer fitted
+       at every corner by the model bench's block run, and the fine codes it
+       moves (``fine_codes_moved_pct``).
    * - R8
      - Comparator offsets of 15 mV add to the quantization error, which the
        plan's budget left out.
      - serious
      - Budget rebalanced to 222 µV with distortion held to 80 µV.
-     - Model SNDR row with offsets drawn at σ = 15 mV from fixed seeds
-       (*to come*).
+     - Model SNDR row, the worst of five draws of offsets at σ = 15 mV
+       from fixed seeds; its own budget line.
    * - R9
      - OTA1 with a 60 MHz crossover and 60° needs 24 ns to settle to 0.05 %,
        more than the 20.8 ns left at ss_hot.
@@ -118,8 +124,9 @@ one is an error in the plan's text or budget.
        that see V1, not 50 mV.
      - minor
      - None to the circuit; the true margin is stated.
-     - Model cases with ±50 mV on one Q1 and one coarse threshold
-       (*to come*).
+     - ``tests/test_model.py`` (±40 mV absorbed at -6 and 0 dBFS); the model
+       bench prints the fine error with 50 mV at -6 and 0 dBFS at every
+       corner, reported in the datasheet.
    * - R13
      - A stray ±1 V term in the transfer equation would put W at 1.45 V.
      - minor
@@ -130,7 +137,8 @@ one is an error in the plan's text or budget.
        no budget line.
      - minor
      - Budget lines corrected.
-     - Model SNDR row (*to come*).
+     - Model SNDR row, with the pole, the gain and the DAC error of stage 1
+       fitted at every corner from the extracted integrator's block run.
    * - R15
      - The SNDR of a 128-sample record spreads from 56 to 71 dB with the
        record's phase on an ideal modulator, so a 60 dB row would fail one
@@ -166,8 +174,9 @@ circuit as built.
      - The model must take the extracted integrator's transfer error against
        input and output level at each corner, and use a tone below 400 kHz so
        that the third harmonic falls in band.
-     - Not built yet: the rule is part of the model's entry in
-       ``signoff/pending``.
+     - Model bench: the extracted integrator's block run fits cubic terms
+       in the input (sampling switch) and the output (OTA1 swing) at every
+       corner, and the SNDR tone is at 362 kHz.
    * - S2
      - A common-mode injection at FB only reaches the tail of the input pair.
        The CMFB loop stays closed inside the OTA, so a CMFB loop with 20° of

@@ -484,3 +484,74 @@ stepping, 22 min for the bench against 5.5 on the schematic. There KLU gave a
 false P2 point (OTA2's loop gain at 1 kHz read -127 dB), and 500 iterations
 stalled in P2 instead, so the bench keeps the sparse solver and is allowed
 60 minutes.
+
+6. Model, its block runs and the logic
+======================================
+
+6.1 Model tone not coherent with its record
+-------------------------------------------
+The first model read 35.8 dB at every level. The tone was generated over the
+record length plus the one sample that the recombination drops, so its
+frequency was 149/8193 of the sample rate against a record of 8192, and its
+leakage filled the band. The tone is now generated at cycles/length for the
+record and extended by one sample.
+
+6.2 Error budget lines within the quantization scatter
+------------------------------------------------------
+Each budget line is the rise of the in-band power with one source above that
+of the ideal model. With one ideal run as reference and no dither, the rises
+scattered by about 3 % of the quantization power, and at tt the distortion
+line read -57 µV. A 0.5 µV dither in every budget run, the reference averaged
+over the same five draws as the lines, and lines that keep their sign bring
+the resolution to about 24 µV, which the bench prints beside the lines.
+
+6.3 Stage-2 block run with undriven DAC gates
+---------------------------------------------
+The stage-2 block deck drove a net named cu0b where the pin net is cub0. The
+undriven gates made the matrix singular, the operating point fell back to a
+transient one and dropped every .ic, and W started at 1.8 V. Each inverse
+drive is now named explicitly, and every block run fails when its log shows
+a transient operating point.
+
+6.4 Stage-2 warm-up off its zero step
+-------------------------------------
+The stage-2 sequence took C = 2 for a zero coarse step, but its residue step
+is +0.4 V. W entered the record at -0.4 V and reached -0.82 V, and the fit
+left 754 µV rms. A warm-up V1 of 43.75 mV now cancels the step with the fine
+DAC, and four warm-up periods let OTA2's common mode, 0.25 V low at ss_cold
+and 0.39 V high at ff_cold in the first period, settle.
+
+6.5 Fine DAC returned short of the hold
+---------------------------------------
+With W = hold (W - f) + gain D, the stage-2 fit left 757 µV rms at tt. The
+residue integrator returns the fine step a few tenths of a percent short of
+its hold of W, so the fine step has a weight of its own in the fit and in
+the model.
+
+6.6 Stage-1 block run without an operating point at ff_cold
+-----------------------------------------------------------
+With V1 started at 0 or +50 mV every stepping method failed at ff_cold on
+the extracted integrator, with 500 iterations too. Started at -0.4 V, as the
+settle bench starts, it converges at every corner. The cause is not found.
+
+6.7 Noise operating point at -40 C
+----------------------------------
+The noise deck on the extracted integrator held in P2 finds no operating
+point at ss_cold and ff_cold; the transient fallback gave a common mode near
+1.9 V, which the bench's check caught. A .nodeset from the tt solution did
+not help. The model bench then takes the noise at 85 C, the noise row's
+temperature, which reads higher than the corner's own would, and says so in
+its log.
+
+6.8 Replay of the whole run off by 0.57 mV a step
+-------------------------------------------------
+Replayed on the whole run's own input and Y1 codes (tt, command run of
+2026-12-21), the model's one-step prediction of V1 was off by 0.57 mV rms,
+against the 25 µV of the block run's fit. A least-squares fit of the error
+gave 0.53 mV per unit of Y1 and a term in the input's slope that puts the
+sampling instant 0.65 ns before the P1E crossing at VDD/2 where the input is
+read; with both the error fell to 16 µV. The first is the DAC reference of
+the whole circuit, loaded by the residue and fine DACs that the block run
+leaves idle; the second is the input read instant. The agreement of 0.87 %
+meets its 2 %, so neither is corrected, because fitting them to the whole
+run would make the replay a fit of the circuit it is compared with.

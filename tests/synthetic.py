@@ -35,7 +35,9 @@ def whole_run(path, periods=146, vdd=1.8, supply_ma=2.0, phase=0.5):
     """The ideal modulator as the whole bench would save it, with the capture map
     of the clock table: C changes at SB, Y1D at the P2 rise, F at SA, V1 and W
     in P2, the fine DAC at P1D."""
-    record = ideal_mash.run(ideal_mash.sine(0.4, 5, 128, periods - 128, phase))
+    x = ideal_mash.sine(0.4, 5, 128, periods - 128, phase)
+    record = ideal_mash.run(x)
+    record["x"] = x
     time = np.arange(0, periods * PERIOD, STEP)
     w_after_dac = held(time, record["w_before"], 2)
     w_after_transfer = held(time, record["w"], 30)
@@ -56,6 +58,7 @@ def whole_run(path, periods=146, vdd=1.8, supply_ma=2.0, phase=0.5):
         "v(y1d0)": vdd * (held(time, record["y1"], 25) >= 0),
         "v(xdut.v1p)": 0.9 + v1 / 2, "v(xdut.v1n)": 0.9 - v1 / 2,
         "v(xdut.wp)": 0.9 + w / 2, "v(xdut.wn)": 0.9 - w / 2,
+        "v(inp)": 0.9 + held(time, x, 0) / 2, "v(inn)": 0.9 - held(time, x, 0) / 2,
     }
     for name, source in (("vrefp", 1.3), ("vrefn", 0.5), ("vcm", 0.9), ("vcmi", 0.6)):
         vectors[f"v({name}_source)"] = np.full_like(time, source)

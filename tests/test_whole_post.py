@@ -107,3 +107,17 @@ def test_false_operating_point_fails(tmp_path):
 def test_missing_rawfile_fails(tmp_path):
     code, values, _ = figures(tmp_path)
     assert code != 0 and not values
+
+
+def test_replay_records_line_up_with_the_codes(tmp_path):
+    sys.path.insert(0, str(SCRIPT.parent))
+    import whole_post
+    from amants import model
+    record = synthetic.whole_run(tmp_path / "whole.raw")
+    replay = whole_post.main(tmp_path)
+    # each transfer holds V1[n], the input sampled for V1[n + 1] and Y1[n]
+    start = len(record["x"]) - len(replay["x"]) - 1
+    assert np.allclose(replay["x"], record["x"][start:start + len(replay["x"])])
+    assert np.array_equal(replay["y1"], record["y1"][start:start + len(replay["x"])])
+    v1 = model.replay_stage1(replay["x"], replay["y1"], replay["v1"][0])
+    assert model.agreement_pct(4 * replay["v1"] - 1.6 * replay["y1"], 4 * v1 - 1.6 * replay["y1"]) < 1e-9

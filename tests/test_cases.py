@@ -1,0 +1,119 @@
+# ==============================================================================
+# test_cases.py   recombination test cases
+# ==============================================================================
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from amants.codes import recombine, thermometer
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(relative, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+write_cases = load("scripts/write_cases.py", "write_cases")
+
+
+# ------------------------------------------------------------------------------
+# Output word
+# ------------------------------------------------------------------------------
+def test_word_of_the_largest_design_step():
+    # Y1 = +1 while stage 2 rises from C = 0, F = 0 to C = 3, F = 15
+    volts = 0.8 + ((0.6 + 0.75 / 2) - (-0.6 - 0.75 / 2)) / 2
+    assert write_cases.to_word(volts, 0x80, 0x80) == 36352
+    assert write_cases.to_word(-volts, 0x80, 0x80) == -36352
+
+
+def test_word_scales_with_both_pins():
+    assert write_cases.to_word(0.8, 0x80, 0x40) == 8192
+    assert write_cases.to_word(0.8, 0x40, 0x80) == 8192
+    assert write_cases.to_word(0.8, 0xFF, 0x01) == 255
+
+
+def test_word_refuses_a_fraction_of_an_lsb():
+    with pytest.raises(write_cases.CaseError):
+        write_cases.to_word(0.001, 0x80, 0x80)
+
+
+def test_word_refuses_an_overflow():
+    with pytest.raises(write_cases.CaseError):
+        write_cases.to_word(1.7, 0xFF, 0xFF)
+
+
+def test_recombined_sine_is_exact_in_the_word():
+    codes = write_cases.sine_codes(-3, 7, 64)
+    volts = recombine(codes["y1"], codes["coarse"], codes["fine"], 1.96875, 2.046875)
+    words = write_cases.to_word(volts, 0x7E, 0x83)
+    assert np.allclose(words * 0.8 / (0x7E * 0x83), volts, atol=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+def test_thermometer_pins_count_back():
+    counts = np.array([0, 1, 7, 15])
+    rows = write_cases.thermometer_bits(counts, 15)
+    assert list(thermometer(rows.T)) == list(counts)
+    assert write_cases.pin_text(rows[1]) == "0" * 14 + "1"
+
+
+def test_bubbles_keep_the_count_and_move_the_ones():
+    counts = np.full(50, 7)
+    rows = write_cases.thermometer_bits(counts, 15, np.random.default_rng(1))
+    assert list(thermometer(rows.T)) == list(counts)
+    assert np.any(rows != write_cases.thermometer_bits(counts, 15))
+
+
+@pytest.mark.parametrize("count", [-1, 4])
+def test_count_outside_the_code_fails(count):
+    with pytest.raises(write_cases.CaseError):
+        write_cases.thermometer_bits([count], 3)
+
+
+# ------------------------------------------------------------------------------
+# Clock lines
+# ------------------------------------------------------------------------------
+def codes(y1, coarse, fine):
+    return {"y1": np.array(y1), "coarse": np.array(coarse), "fine": np.array(fine)}
+
+
+def fields(line):
+    return line.split()
+
+
+def test_outputs_follow_their_codes_by_the_latency():
+    lines = write_cases.stream_lines(codes([1, 1, -1, 0], [0, 3, 3, 1], [0, 15, 7, 8]))
+    assert [fields(line)[6] for line in lines] == ["0", "0", "1", "1"]
+    assert [int(fields(line)[7]) for line in lines] == [0, 0, 36352, -20480]
+    assert fields(lines[1])[1:4] == ["11", "111", "1" * 15]
+
+
+def test_slip_moves_y1_alone():
+    stream = codes([1, -1, 0, 1], [0, 3, 1, 2], [4, 9, 2, 11])
+    aligned = write_cases.stream_lines(stream)
+    slipped = write_cases.stream_lines(stream, y1_slip=True)
+    assert [fields(line)[1] for line in slipped] == ["11", "11", "00", "01"]
+    assert [fields(line)[2:] for line in slipped] == [fields(line)[2:] for line in aligned]
+
+
+def test_reset_lines_leave_the_data_unknown():
+    (line,) = write_cases.reset_lines(1)
+    assert fields(line)[0] == "1"
+    assert set("".join(fields(line)[1:6])) == {"x"}
+    assert fields(line)[6:] == ["0", "0"]
+
+
+def test_committed_cases_are_current():
+    for name, (description, lines) in write_cases.cases().items():
+        path = ROOT / "tests" / "cases" / f"recombine_{name}.txt"
+        assert path.read_text() == write_cases.case_text(description, lines), path.name

@@ -131,6 +131,9 @@ make layout     # the first integrator's GDS in build/gds
 make extraction # its extraction with the fingers joined, for the modulator's benches
 make test       # what CI runs: the measurement tests, the layout, then both sign-off runs
 make crossings  # each block's shortest bench at the corner crossings, outside CI
+make logic      # the recombination's Icarus testbench on the model's code streams
+make flow       # the recombination through the kit's stock OpenROAD flow, timed
+make cases      # rewrites the testbench's cases from the model
 ```
 
 `make bench BENCH=comp CORNER=ss_cold` runs one bench at one corner, and
@@ -144,11 +147,21 @@ means that everything that failed stands in `signoff/pending`, the list of
 rows not met and parts not built yet, which CI prints. CI passes on OPEN or
 PASS and fails on FAIL or ERROR.
 
-The measurement code (rawfile reading, code capture and decoding,
-recombination, the sine-fit SNDR, the harmonic fit, the residue figure and
-the decision check) lives in `amants/` with its tests in `tests/`. ngspice,
-Python 3 with NumPy and the klayout module, and pytest are needed; `.ci/run`
-installs the Python packages.
+The model (`amants/model.py`), the fits of its block runs
+(`amants/blockfit.py`) and the measurement code (rawfile reading, code
+capture and decoding, recombination, the sine-fit SNDR, the harmonic fit, the
+residue figure and the decision check) live in `amants/` with their tests in
+`tests/`. The model bench (`benches/model_bench.py`) runs the block decks of
+`benches/model/` on the corner's netlist through `benches/model_blocks.py`
+and then the model; the whole bench (`benches/whole_run.py`) runs
+`benches/whole.sp` and replays the model's stage 1 on it. The recombination
+is `rtl/recombine.sv`, with its Icarus testbench in `rtl/tb/`, its cases in
+`tests/cases/` (written by `scripts/write_cases.py` from the model) and its
+flow in `flow/`. ngspice, Icarus, Yosys, OpenROAD with the flow in
+`$FLOW_HOME`, Python 3 with NumPy and the klayout module, and pytest are
+needed; `.ci/run` installs the Python packages. `doc/tables.py` and
+`doc/plots.py` (which needs matplotlib) write the datasheet's tables and
+curves from a sign-off run.
 
 ## 5. Run time
 
@@ -178,6 +191,9 @@ CPU total would exceed CI's 120-minute limit.
 
 ## 6. Documents
 
+- Amants MASH 1-1 delta-sigma modulator, datasheet (`doc/datasheet.rst`): the
+  IP's pins, characteristics over corners, error budget, model and
+  recombination logic, each figure marked model, schematic or extraction.
 - Amants design review of the plan (`doc/design_review.rst`): the findings of the plan's
   reviews, their fixes and the tests or runs that cover them.
 - Amants design failures (`doc/failures.rst`): each design failure met, with
