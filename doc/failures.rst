@@ -543,15 +543,21 @@ not help. The model bench then takes the noise at 85 C, the noise row's
 temperature, which reads higher than the corner's own would, and says so in
 its log.
 
-6.8 Replay of the whole run off by 0.57 mV a step
--------------------------------------------------
+6.8 Replay of the whole run off by 0.57 mV a step (open)
+--------------------------------------------------------
 Replayed on the whole run's own input and Y1 codes (tt, command run of
 2026-12-21), the model's one-step prediction of V1 was off by 0.57 mV rms,
 against the 25 µV of the block run's fit. A least-squares fit of the error
-gave 0.53 mV per unit of Y1 and a term in the input's slope that puts the
+gave 0.51 mV per unit of Y1 and a term in the input's slope that puts the
 sampling instant 0.65 ns before the P1E crossing at VDD/2 where the input is
-read; with both the error fell to 16 µV. The first is the DAC reference of
-the whole circuit, loaded by the residue and fine DACs that the block run
-leaves idle; the second is the input read instant. The agreement of 0.87 %
-meets its 2 %, so neither is corrected, because fitting them to the whole
-run would make the replay a fit of the circuit it is compared with.
+read; with both the error fell to 21 µV. At ss_hot (command run of commit
+7dd452e) the error was 1.09 mV rms, the slope term put the instant 1.5 ns
+early and the Y1 term was 0.40 mV, and the agreement was 2.19 % against its
+2 %, where tt read 0.87 %. The one-step errors add as a random walk over the
+128 samples, because the replay has no loop to pull it back. The first term
+is the input read instant of the whole bench, the second the DAC reference
+of the whole circuit, loaded by the residue and coarse DACs that the block
+run leaves idle. Neither is fitted to the whole run, because that would make
+the replay a fit of the circuit it is compared with. The next attempt reads
+the input at the instant the input switch opens, and drives the residue's
+Y1 DAC in the block run.

@@ -1,25 +1,11 @@
 # ==============================================================================
 # test_cases.py   recombination test cases
 # ==============================================================================
-import importlib.util
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from amants.codes import recombine, thermometer
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(relative, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
+from loading import ROOT, load
 
 write_cases = load("scripts/write_cases.py", "write_cases")
 

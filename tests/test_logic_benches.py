@@ -1,22 +1,9 @@
 # ==============================================================================
 # test_logic_benches.py   report readers of the logic bench and flow
 # ==============================================================================
-import importlib.util
-import sys
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(relative, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / relative)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
+from loading import load
 
 logic_bench = load("benches/logic_bench.py", "logic_bench")
 logic_flow = load("benches/logic_flow.py", "logic_flow")
