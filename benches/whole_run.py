@@ -6,6 +6,7 @@ whole-run figures, and replays the model's stage 1 on the circuit's own input
 and Y1 codes with parameters from a short run of the same integrator. The
 agreement is the RMS difference of u = 4 V1 - 1.6 Y1 over the record."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,7 +29,12 @@ def deck(header, netlist):
 
 
 def main():
-    folder, header, netlist = model_blocks.environment()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
+        netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+    except KeyError as missing:
+        raise SystemExit(f"whole_run: {missing} is not set") from None
 
     # the long run and the short integrator run side by side
     try:

@@ -175,9 +175,17 @@ hung or W off by more than 0.5 mV (design failures, 'Whole run too costly,
 and no looser setting holds'). The drawn integrator's extraction holds
 1,081 MOSFETs and 106 MIM units, one a drawn finger or unit; joined into 104
 instances, it kept a 28-period run at tt at 11.4 min against 10.9 min with
-the schematic. The bench is allowed 95 minutes, and the stability bench 60,
+the schematic. The whole bench is a command (`benches/whole_run.py`) that
+runs a short stage-1 block run of the same netlist beside the long run, for
+the model's replay; it is allowed 110 minutes, and the stability bench 60,
 because its operating point with the extraction once took 8 min of gmin
 stepping at ff_cold.
+
+The model bench's block runs took 5.2 (ss_hot) to 7.9 (ff_cold) CPU-min a
+corner in the command runs of 2026-12-21, against the 5 CPU-min aimed at, and
+the model itself about half a minute; its planted fault reruns it at every
+corner. The recombination's flow took about 5 minutes of wall time on two
+cores, and its Icarus bench a few seconds.
 
 The clean-clone CI run of commit 1636ffc (`bash .ci/run` on 8 cores, empty
 HOME) took 80 min 27 s of wall time and 384 min of CPU, of which the four
