@@ -55,7 +55,7 @@ model: extraction
 DATASHEET_RUN ?= the last signoff run
 datasheet:
 	$(PYTHON) doc/tables.py build/signoff/amants/spec "$(DATASHEET_RUN)"
-	$(PYTHON) doc/plots.py build/signoff/amants/spec/model/tt build/signoff/amants/spec/whole/tt doc
+	$(PYTHON) doc/plots.py build/signoff/amants/spec/model/tt build/signoff/amants/spec/whole/tt/whole doc
 
 # recombination logic: test cases, Icarus testbench, and the stock flow
 # into build/flow timed at its slow and fast corners

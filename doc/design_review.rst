@@ -79,8 +79,9 @@ one is an error in the plan's text or budget.
      - serious
      - The model replays the circuit's codes and input and compares u sample
        by sample.
-     - Model agreement row of the whole bench, and a replay test with a
-       known 5 % gain error in ``tests/test_model.py``.
+     - Model agreement row of the whole bench (0.87 % at tt, 2.19 % at
+       ss_hot against 2 %, open), and a replay test with a known 5 % gain
+       error in ``tests/test_model.py``.
    * - R7
      - OTA2 with 55 dB of gain and a 40 MHz crossover leaves a 3.4 % transfer
        error.

@@ -72,7 +72,7 @@ def read_values(spec_folder):
     values = defaultdict(lambda: defaultdict(list))
     with open(spec_folder / "values.csv") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].split("/")[0]
+            corner = record["where"].replace(",", " ").split()[0].split("/")[0]
             values[record["row"]][corner].append(float(record["value"]))
     if not values:
         raise SystemExit("tables: values.csv holds no figure")

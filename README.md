@@ -61,12 +61,16 @@ The top cell `amants` has the following ports.
 
 ## 3. Results
 
-The figures below come from the run of `bash .ci/run` on commit 1636ffc in a
+The figures below come from the run of `bash .ci/run` on commit 0020c7f in a
 clean clone with an empty HOME, whose `signoff run signoff/amants.toml` ended
 `SIGNOFF OPEN` (every failing row is in `signoff/pending`) and whose `signoff
-run signoff/integrator.toml` ended `SIGNOFF PASS`. In the whole, settle, stab,
+run signoff/integrator.toml` ended `SIGNOFF PASS`. The datasheet
+(`doc/datasheet.rst`) gives every row of that run with its source, the error
+budget and the model's parameters at each corner. In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
 Magic with its parallel fingers joined; those rows are marked extracted. The
+model's rows come from the Python model, parameterised at each corner by
+block runs of the extracted integrator and the schematic residue integrator. The
 other blocks are schematics on transistors with junction areas and estimated
 wire and plate loads. The gain bench simulates OTA1's and OTA2's schematics,
 and the transfer bench holds no integrator. The corners are tt (27 °C,
@@ -77,6 +81,9 @@ alone.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
+| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.12 | 64.55 | 64.96 | 64.79 | met |
+| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 69.18 | 68.20 | 68.70 | 68.02 | met |
+| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.87 | 2.19 | 1.87 | 0.49 | missed at ss_hot |
 | SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 57.5 | 58.1 | 56.6 | 58.7 | met |
 | fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.547 | 0.589 | 0.931 | 0.494 | met |
 | Q1 and coarse decisions over 30 mV wrong, count (whole, extracted, project row) | 0 | 0 | 0 | 0 | 0 | met |
@@ -97,6 +104,21 @@ alone.
 | smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.65 | 1.80 | 1.74 | 1.07 | met |
 | comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.04 | 4.78 | met |
 
+The recombination logic's rows have no process corner; they were printed by
+the same run.
+
+| row (bench) | limit | figure | status |
+|---|---|---|---|
+| failing outputs of the Icarus bench against the model's cases (logic_bench) | 0 | 0 | met |
+| outputs unknown after reset (logic_bench) | 0 | 0 | met |
+| route violations of the routed block (logic_flow, sky130hd) | 0 | 0 | met |
+| setup slack at 20 MHz, slow corner, 5 % derate, ns (logic_flow) | ≥ 0 | 1.950 | met |
+| hold slack, slow corner, ns (logic_flow) | ≥ 0 | 0.788 | met |
+| setup slack, fast corner, ns (logic_flow) | ≥ 0 | 2.204 | met |
+| hold slack, fast corner, ns (logic_flow) | ≥ 0 | 0.115 | met |
+
+The bench's Y1 slip case fails 327 of its 514 outputs, as it must.
+
 The whole runs are noiseless transients of 4 + 128 periods of a -6 dBFS,
 781.25 kHz sine; power counts the supply and the four reference sources.
 The record's SNDR was 63.7 to 66.7 dB in the CI run of commit c2e0b53
@@ -105,9 +127,15 @@ The record's SNDR was 63.7 to 66.7 dB in the CI run of commit c2e0b53
 record's phase even for an ideal modulator, and the fine codes of a run move
 with ngspice's charge tolerance (design failures, 'Fine codes depend on the
 charge tolerance'), so the row shows only that the second stage cancels E1;
-the binding SNDR of 64 dB comes from the model, which is not built yet. The
-residue at ss_cold rose from 0.727 to 0.931 LSB in the same step, within its
-limit; its cause has not been analysed. Start-up misses on OTA2's CMFB, which
+the binding SNDR of 64 dB comes from the model. Its rows are the worst of
+five draws of comparator offsets at the specification's 15 mV and of the MIM
+units, over 32768 samples of a 362 kHz tone at -3 dBFS, and its error budget
+is in the datasheet. The model agrees with the transistors within 2 % at tt
+but not at ss_hot, where the replay reads the input about 1.5 ns after Cs
+holds it and its DAC reference differs from the whole circuit's (design
+failures, 'Replay of the whole run off by 0.57 mV a step'). The residue at
+ss_cold rose from 0.727 to 0.931 LSB when the extraction replaced the
+schematic, within its limit; its cause has not been analysed. Start-up misses on OTA2's CMFB, which
 holds W at VDD until about 2.5 µs after the ramp starts, while OTA1 now
 enters its window at 1.63 to 1.78 µs. The transfer misses on OTA2's gain at
 the W swing, and under mismatch on OTA2's offset, which the capacitors reset
@@ -120,6 +148,10 @@ The drawn integrator is 78,024 µm² with 9,350 fF of extracted wiring
 capacitance; its layout fault (a dropped via row under the body taps) is
 caught by LVS. The comparator fault (its preamplifier pair at minimum size)
 reads 35.8 to 36.3 mV of offset sigma and is caught by the comparator row.
+The model's fault (one segment too many in C1's zero part, so that C1/Cf is
+8.5) must fail the model's SNDR row, and the logic's fault (Y1 registered
+twice) must fail the logic bench. Run alone on patched copies, the model's
+fault read 52.1 dB at ss_hot and the logic fault gave 1,309 failing outputs.
 
 ## 4. Use
 
@@ -187,15 +219,15 @@ the model itself about half a minute; its planted fault reruns it at every
 corner. The recombination's flow took about 5 minutes of wall time on two
 cores, and its Icarus bench a few seconds.
 
-The clean-clone CI run of commit 1636ffc (`bash .ci/run` on 8 cores, empty
-HOME) took 80 min 27 s of wall time and 384 min of CPU, of which the four
-whole runs set the wall time; read from the process list during that run,
-they took between about 47 CPU-min (ss_hot) and 62 (ff_cold). The corner
-crossings ran on the same machine during that run, so its times are slightly
-longer than those of an idle machine. This misses the specification's aim of
-30 minutes, and the whole run misses its own aim of 30 CPU-min at the
-slowest corner; both stand in `signoff/pending`. On a 2-core machine the same
-CPU total would exceed CI's 120-minute limit.
+The clean-clone CI run of commit 0020c7f (`bash .ci/run` on 8 cores, empty
+HOME) spent 4,594 s (76.6 min) on the modulator's rows, of which the four
+whole runs set most, and then ran the planted faults; the
+run of commit 1636ffc, before the model and the logic, took 80 min 27 s and
+384 CPU-min, with whole runs of about 47 CPU-min (ss_hot) to 62 (ff_cold).
+This misses the specification's aim of 30 minutes, and the whole run misses
+its own aim of 30 CPU-min at the slowest corner; both stand in
+`signoff/pending`. On a 2-core machine the same CPU total would exceed CI's
+120-minute limit.
 
 ## 6. Documents
 
