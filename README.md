@@ -150,8 +150,8 @@ caught by LVS. The comparator fault (its preamplifier pair at minimum size)
 reads 35.8 to 36.3 mV of offset sigma and is caught by the comparator row.
 The model's fault (one segment too many in C1's zero part, so that C1/Cf is
 8.5) must fail the model's SNDR row, and the logic's fault (Y1 registered
-twice) must fail the logic bench. Run alone on patched copies, the model's
-fault read 52.1 dB at ss_hot and the logic fault gave 1,309 failing outputs.
+twice) must fail the logic bench; the CI run caught all three faults of the
+modulator's configuration.
 
 ## 4. Use
 
@@ -220,8 +220,9 @@ corner. The recombination's flow took about 5 minutes of wall time on two
 cores, and its Icarus bench a few seconds.
 
 The clean-clone CI run of commit 0020c7f (`bash .ci/run` on 8 cores, empty
-HOME) spent 4,594 s (76.6 min) on the modulator's rows, of which the four
-whole runs set most, and then ran the planted faults; the
+HOME) took 86 min 57 s of wall time: 4,594 s on the modulator's rows, of
+which the four whole runs set most, and 590 s on its three planted faults;
+the
 run of commit 1636ffc, before the model and the logic, took 80 min 27 s and
 384 CPU-min, with whole runs of about 47 CPU-min (ss_hot) to 62 (ff_cold).
 This misses the specification's aim of 30 minutes, and the whole run misses
