@@ -73,13 +73,18 @@ def _both_signs(values, name):
 # Stage 1
 # ------------------------------------------------------------------------------
 def fit_stage1(samples, vref):
-    """Rows [x, y1, v1_before, v1_after]; fits
+    """Rows [x, y1, v1_before, v1_after] or [x, y1, v1_before, v1_after,
+    slope]; fits
     v1_after = pole*v1_before + gain*(x - vref*y1) + dac*y1 + x3*x^3
-               + v3*v1_after^3 + offset.
+               + v3*v1_after^3 + offset - gain*delay*slope.
     The dac term is the DAC's own error, in volts of V1 for each unit of Y1,
-    which the drawn integrator's transfers show beside the input's gain."""
-    table = _table(samples, 4, "stage-1")
-    x, y1, before, after = table.T
+    which the drawn integrator's transfers show beside the input's gain. x is
+    the input read at the bench's read instant and slope its rate there in
+    V/s, so delay is how long before that instant Cs holds the input."""
+    table = np.asarray(samples, float)
+    width = table.shape[1] if table.ndim == 2 else 0
+    table = _table(samples, 5 if width == 5 else 4, "stage-1")
+    x, y1, before, after = table.T[:4]
     if not np.all(np.isin(y1, Y1_CODES)):
         raise FitError("Y1 must be -1, 0 or +1")
     if not vref > 0:
@@ -96,8 +101,17 @@ def fit_stage1(samples, vref):
         "v3": after ** 3,
         "offset": np.ones_like(x),
     }
+    if width == 5:
+        slope = table[:, 4]
+        _both_signs(slope, "the input slope")
+        columns["lag"] = slope
     coefficients, rms, errors = least_squares(columns, after)
-    return {**coefficients, "fit_rms_uv": 1e6 * rms, "sigma": errors}
+    fit = {**coefficients, "fit_rms_uv": 1e6 * rms, "sigma": errors}
+    lag = fit.pop("lag", 0.0)
+    fit["delay_s"] = -lag / fit["gain"]
+    if "lag" in errors:
+        errors["delay_s"] = errors.pop("lag") / abs(fit["gain"])
+    return fit
 
 
 # ------------------------------------------------------------------------------

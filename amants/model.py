@@ -47,6 +47,16 @@ UNITS_CI = 20
 # kit's MIM area mismatch, as a fraction for 1 um2 of drawn-plus-edge area
 MIM_MISMATCH = 4.7e-3
 
+# One random stream each for the thermal noise, the MIM units and the
+# comparator offsets, so that one seed's draws are independent of each other
+NOISE_STREAM = 1
+UNIT_STREAM = 2
+OFFSET_STREAM = 3
+
+
+def generator(stream, seed):
+    return np.random.default_rng(None if seed is None else [stream, seed])
+
 
 @dataclass
 class Ratios:
@@ -61,6 +71,7 @@ class Ratios:
 @dataclass
 class Parameters:
     vref: float = VREF
+    vref2: float = VREF
     pole: float = 1.0
     gain: float = 0.5
     dac: float = 0.0
@@ -128,11 +139,11 @@ def simulate(x, params=IDEAL, seed=None, warmup=64):
     if p.noise_uv > 0:
         # white over the Nyquist band, so the band holds noise_uv
         sigma = p.noise_uv * 1e-6 * np.sqrt(OSR)
-        stimulus = stimulus + np.random.default_rng(seed).normal(0.0, sigma, len(stimulus))
+        stimulus = stimulus + generator(NOISE_STREAM, seed).normal(0.0, sigma, len(stimulus))
 
     fine_levels = [t + o for t, o in zip(FINE_THRESHOLDS, p.fine_offsets)]
-    fine_weights = [p.vref * ratio for ratio in r.fine]
-    coarse_weights = [p.vref * ratio for ratio in r.coarse]
+    fine_weights = [p.vref2 * ratio for ratio in r.fine]
+    coarse_weights = [p.vref2 * ratio for ratio in r.coarse]
     length = len(stimulus)
     y1_out, coarse_out, fine_out = (np.empty(length, int) for _ in range(3))
     v1_out, w_out, d_out = np.empty(length), np.empty(length), np.empty(length)
@@ -141,7 +152,7 @@ def simulate(x, params=IDEAL, seed=None, warmup=64):
     for n, value in enumerate(stimulus.tolist()):
         y1 = quantize_q1(v1, p)
         coarse = quantize_coarse(v1, y1, p)
-        d = r.v1 * v1 - r.y1 * p.vref * y1
+        d = r.v1 * v1 - r.y1 * p.vref2 * y1
         for k, weight in enumerate(coarse_weights):
             d -= weight if k < coarse else -weight
         w = p.hold * w - p.fine * f_prev + p.gain2 * d + p.d3 * d ** 3 + p.offset2
@@ -164,6 +175,20 @@ def simulate(x, params=IDEAL, seed=None, warmup=64):
 def output(codes, alpha_hat=2.0, beta_hat=2.0):
     """The recombined output, aligned with the input: Y[n] holds X[n-1]."""
     return recombine(codes["y1"], codes["coarse"], codes["fine"], alpha_hat, beta_hat)
+
+
+def step_rms_uv(x, y1, before, after, params=IDEAL):
+    """RMS in uV of the one-step error of stage 1: each after against the
+    model stepped once from its own before, input and Y1."""
+    x, y1 = np.asarray(x, float), np.asarray(y1, int)
+    before, after = np.asarray(before, float), np.asarray(after, float)
+    if not len(x) == len(y1) == len(before) == len(after) > 0:
+        raise ValueError("the stage-1 records are empty or differ in length")
+    stepped = np.array([stage1_step(v, value, code, params) for v, value, code in zip(before, x, y1)])
+    error = after - stepped
+    if not np.all(np.isfinite(error)):
+        raise ValueError("a stage-1 record holds NaN or infinite values")
+    return 1e6 * float(np.sqrt(np.mean(error ** 2)))
 
 
 def replay_stage1(x, y1, v1_start, params=IDEAL):
@@ -212,7 +237,7 @@ def unit_sigma(side_um, edge_um=0.15):
 def drawn_ratios(seed, sigma_stage2, sigma_stage1, nominal=None):
     """Ratios of units drawn one by one on both sides, averaged over the two
     sides as the differential charge sees them."""
-    rng = np.random.default_rng(seed)
+    rng = generator(UNIT_STREAM, seed)
     nominal = nominal or Ratios()
 
     def units(count, sigma):
@@ -240,7 +265,7 @@ def drawn_ratios(seed, sigma_stage2, sigma_stage1, nominal=None):
 
 
 def comparator_offsets(seed, sigma=0.015):
-    rng = np.random.default_rng(seed)
+    rng = generator(OFFSET_STREAM, seed)
     return (tuple(sigma * rng.standard_normal(2)),
             tuple(sigma * rng.standard_normal(3)),
             tuple(sigma * rng.standard_normal(15)))
@@ -262,7 +287,7 @@ def codes_moved(codes, params):
     that an exact transfer from the same previous W and fine step would
     give. Returns the share in % and the largest move in codes."""
     w, d, fine = codes["w"], codes["d"], codes["fine"]
-    f_prev = params.vref * np.array([sum(r * (1 if j < k else -1) for j, r in enumerate(params.ratios.fine))
+    f_prev = params.vref2 * np.array([sum(r * (1 if j < k else -1) for j, r in enumerate(params.ratios.fine))
                                      for k in fine[:-1]])
     exact = w[:-1] - f_prev + d[1:]
     moved = fine[1:] - fine_code(exact, params)
@@ -293,8 +318,9 @@ STAGE2_UNIT_UM = 1.62
 
 
 def stage1_parameters(stage1):
-    """The ideal modulator with stage 1 as a block run fits it."""
-    return replace(IDEAL, pole=stage1["pole"], gain=stage1["gain"], dac=stage1.get("dac", 0.0),
+    """The ideal modulator with stage 1 as a block run fits it, on the
+    reference that the fit was made against."""
+    return replace(IDEAL, vref=stage1["vref"], pole=stage1["pole"], gain=stage1["gain"], dac=stage1.get("dac", 0.0),
                    x3=stage1["x3"], v3=stage1["v3"], offset=stage1.get("offset", 0.0))
 
 
@@ -317,6 +343,7 @@ def from_blocks(blocks, seed, offset_sigma=0.015):
                           counted_ratios(blocks["capacitors"]))
     params = replace(
         stage1_parameters(stage1), gain=stage1["gain"] * ratios.cs_ci / 0.5,
+        vref2=stage2["vref"],
         noise_uv=blocks["noise_uv"], ratios=ratios, hold=stage2["hold"],
         fine=stage2.get("fine", stage2["hold"]), gain2=stage2["gain"], d3=stage2["d3"],
         offset2=stage2.get("offset", 0.0))
@@ -333,17 +360,20 @@ def inband_uv(params, level_dbfs=-3.0, length=32768, cycles=593, seed=1):
 
 
 def budget_sources(params):
-    """Each line of the budget as the parameters that carry it alone."""
+    """Each line of the budget as the parameters that carry it alone. Stage
+    1's pole and output cubic stay in one line, because the block fit
+    entangles them and neither alone is a curve the block run showed."""
     p, ideal = params, IDEAL
     return {
         "offsets": replace(ideal, q1_offsets=p.q1_offsets, coarse_offsets=p.coarse_offsets,
                            fine_offsets=p.fine_offsets),
         "thermal": replace(ideal, noise_uv=p.noise_uv),
-        "leak": replace(ideal, pole=p.pole, gain=p.gain, dac=p.dac, offset=p.offset,
-                        ratios=p.ratios),
+        "leak": replace(ideal, vref=p.vref, vref2=p.vref2, gain=p.gain, dac=p.dac,
+                        offset=p.offset, ratios=p.ratios),
+        "curve": replace(ideal, pole=p.pole, v3=p.v3),
         "short": replace(ideal, hold=p.hold, fine=p.fine, gain2=p.gain2, d3=p.d3,
                          offset2=p.offset2),
-        "distortion": replace(ideal, x3=p.x3, v3=p.v3),
+        "distortion": replace(ideal, x3=p.x3),
     }
 
 
@@ -355,25 +385,26 @@ DITHER_UV = 0.5
 def error_budget(draws, level_dbfs=-3.0, length=32768, cycles=593):
     """In-band error in uVrms over draws, a list of (parameters, seed): the
     quantization of the ideal model, each source alone as the mean rise of
-    the in-band power above it, all sources together, and the resolution of
-    a line (the scatter of the quantization power over the draws)."""
+    the in-band power above the ideal model of the same seed, all sources
+    together, and for each line its resolution (NAME_resolution), two
+    standard errors of that mean from the spread of its own draws."""
     def power(p, seed):
         dithered = replace(p, noise_uv=max(p.noise_uv, DITHER_UV))
         return inband_uv(dithered, level_dbfs, length, cycles, seed) ** 2
 
+    if len(draws) < 2:
+        raise ValueError("the budget needs two draws or more for its resolution")
     reference = [power(IDEAL, seed) for _, seed in draws]
-    quantization = np.mean(reference)
-    lines = {"quantization": np.sqrt(quantization)}
+    lines = {"quantization": np.sqrt(np.mean(reference))}
     rises = {}
-    for params, seed in draws:
+    for (params, seed), ideal in zip(draws, reference):
         for name, alone in budget_sources(params).items():
-            rises.setdefault(name, []).append(power(alone, seed) - quantization)
+            rises.setdefault(name, []).append(power(alone, seed) - ideal)
 
-    # a rise within the scatter of the quantization error can come out
-    # negative, and keeps its sign
+    # a rise within its own scatter can come out negative, and keeps its sign
     for name, values in rises.items():
         rise = np.mean(values)
         lines[name] = np.sign(rise) * np.sqrt(abs(rise))
+        lines[f"{name}_resolution"] = np.sqrt(2 * np.std(values, ddof=1) / np.sqrt(len(values)))
     lines["total"] = np.sqrt(np.mean([power(p, seed) for p, seed in draws]))
-    lines["resolution"] = np.sqrt(2 * np.std(reference) / np.sqrt(len(draws)))
     return lines

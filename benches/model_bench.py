@@ -55,6 +55,12 @@ def main():
     else:
         blocks = block_runs(folder)
 
+    # the block run's own transfers stepped through the model's stage 1
+    x, y1, before, after, slope = np.asarray(blocks["stage1"]["samples"], float).T
+    held = x - slope * blocks["stage1"]["delay_s"]
+    stepped = model.step_rms_uv(held, y1, before, after, model.stage1_parameters(blocks["stage1"]))
+    print(f"stage1_step_uv = {stepped:.2f}")
+
     # SNDR rows: the worst of the seeds at -3 dBFS, the best level at seed 1
     corner = [model.from_blocks(blocks, seed) for seed in SEEDS]
     sndr = [model.sndr_db(p, LEVEL_DBFS, LENGTH, CYCLES, seed) for p, seed in zip(corner, SEEDS)]

@@ -5,7 +5,8 @@
 power_mw, the number of codes that are not clean thermometers and the number of
 Q1 and coarse decisions on the wrong side of V1. Any missing vector, short
 record or unsettled code bit is an error. Returns the input, V1 and Y1 of each
-transfer for the model's replay."""
+transfer for the model's replay, the input taken a given delay before each
+P1E fall."""
 
 import os
 import sys
@@ -34,7 +35,7 @@ def vector(data, name):
         raise SystemExit(f"whole_post: {name} is not in the rawfile") from None
 
 
-def main(run_folder):
+def main(run_folder, delay=0.0):
     data = rawfile.read(Path(run_folder) / "whole.raw")
     time = vector(data, "time")
     vdd = float(np.median(vector(data, "v(vdd_source)")))
@@ -86,9 +87,10 @@ def main(run_folder):
     print(f"decisions_off = {decisions_off(differential['v1'], q1_bits, coarse_bits)}")
     print(f"decisions_worst_mv = {worst_mv(differential['v1'], q1_bits, coarse_bits):.2f}")
 
-    # the input as Cs holds it when P1E opens the bottom plate
-    held = (sample(time, vector(data, "v(inp)"), transfers)
-            - sample(time, vector(data, "v(inn)"), transfers))
+    # the input as Cs holds it, delay before the P1E fall as the stage-1
+    # block run finds it
+    held = (sample(time, vector(data, "v(inp)"), transfers - delay)
+            - sample(time, vector(data, "v(inn)"), transfers - delay))
 
     window = (time >= captures[0]) & (time <= captures[-1])
     power = np.zeros_like(time)

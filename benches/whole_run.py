@@ -6,7 +6,6 @@ whole-run figures, and replays the model's stage 1 on the circuit's own input
 and Y1 codes with parameters from a short run of the same integrator. The
 agreement is the RMS difference of u = 4 V1 - 1.6 Y1 over the record."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,12 +28,7 @@ def deck(header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
-        netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
-    except KeyError as missing:
-        raise SystemExit(f"whole_run: {missing} is not set") from None
+    folder, header, netlist = model_blocks.signoff_environment("whole_run")
 
     # the long run and the short integrator run side by side
     try:
@@ -46,12 +40,21 @@ def main():
     except model_blocks.BenchError as problem:
         raise SystemExit(f"whole_run: {problem}") from None
 
-    records = whole_post.main(folder / "whole")
-    v1 = model.replay_stage1(records["x"], records["y1"], records["v1"][0],
-                             model.stage1_parameters(stage1))
-    u_circuit = 4 * records["v1"] - 1.6 * records["y1"]
-    u_model = 4 * v1 - 1.6 * records["y1"]
+    # stage 1 replayed on the circuit's own input, held when the block run
+    # finds Cs holds it, and Y1; the one-step error shows what the replay
+    # integrates
+    params = model.stage1_parameters(stage1)
+    records = whole_post.main(folder / "whole", stage1["delay_s"])
+    x, y1, v1_circuit = records["x"], records["y1"], records["v1"]
+    v1 = model.replay_stage1(x, y1, v1_circuit[0], params)
+    u_circuit = 4 * v1_circuit - 1.6 * y1
+    u_model = 4 * v1 - 1.6 * y1
     print(f"agree_pct = {model.agreement_pct(u_circuit, u_model):.4f}")
+    step = model.step_rms_uv(x[:-1], y1[:-1], v1_circuit[:-1], v1_circuit[1:], params)
+    print(f"replay_step_uv = {step:.2f}")
+    print(f"stage1_fit_rms_uv = {stage1['fit_rms_uv']:.2f}")
+    print(f"stage1_delay_ns = {1e9 * stage1['delay_s']:.4f}")
+    print(f"stage1_vref = {stage1['vref']:.6f}")
 
 
 if __name__ == "__main__":

@@ -38,8 +38,8 @@ one is an error in the plan's text or budget.
      - Model SNDR at ss_hot, ss_cold and ff_cold, and a model case with the
        unit ratio 7 % off that must fail the SNDR row
        (``tests/test_model.py``: 62.0 and 62.3 dB); the planted fault
-       ``cf_unit_extra`` (one Cf unit too many) must fail the model's SNDR
-       row at every corner.
+       ``c1_zero_segment_extra`` (one segment too many in C1's zero part, so
+       that C1/Cf is 8.5) must fail the model's SNDR row at every corner.
    * - R2
      - With thresholds up to ±0.7 V on the preamplifier, the outermost fine
        comparator decides on its own offset at ss_cold and 1.62 V.

@@ -19,9 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 BUDGET = (("quantization", "quantization"), ("offsets", "comparator offsets, sigma 15 mV"),
-          ("thermal", "thermal (.noise and kT/C)"), ("leak", "E1 leak"),
-          ("short", "stage-2 short transfer"), ("distortion", "distortion"),
-          ("total", "total, all together"), ("resolution", "resolution of a line"))
+          ("thermal", "thermal (.noise and kT/C)"), ("leak", "E1 leak (gain, DAC, references, ratios)"),
+          ("curve", "stage-1 pole and output cubic"), ("short", "stage-2 short transfer"),
+          ("distortion", "input cubic"), ("total", "total, all together"))
 
 PARAMETERS = (("ota1_gain_db", "OTA1 DC gain (dB)", None),
               ("ota2_gain_db", "OTA2 DC gain (dB)", None),
@@ -128,8 +128,16 @@ def main():
              "The model's in-band error at -3 dBFS, each source alone above the ideal",
              "model's quantization and averaged over the five draws of comparator",
              "offsets and unit ratios, is given in uVrms below at each corner. 64 dB",
-             "allows 250 uVrms. A line below its resolution can read negative.", ""]
-    lines = [[label] + [f"{models[c]['budget_uv'][key]:.1f}" for c in CORNERS] for key, label in BUDGET]
+             "allows 250 uVrms. Each line's resolution, two standard errors of its",
+             "mean over the draws, is given in parentheses, and a line below its",
+             "resolution can read negative.", ""]
+
+    def budget_cell(budget, key):
+        if f"{key}_resolution" not in budget:
+            return f"{budget[key]:.1f}"
+        return f"{budget[key]:.1f} ({budget[key + '_resolution']:.1f})"
+
+    lines = [[label] + [budget_cell(models[c]["budget_uv"], key) for c in CORNERS] for key, label in BUDGET]
     text.append(table(["source", *CORNERS], lines))
 
     text += [".. _parameter-table:", "",

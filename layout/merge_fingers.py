@@ -8,7 +8,8 @@
 # finger is turned to the same drain side, so the totals stay as extracted.
 # The kit's models scale a device's mismatch by the square root of w*l*mult
 # and never read m, so mult repeats the finger count. Parasitic capacitors and
-# nets are kept.
+# nets are kept. Fingers join only within their own subcircuit, and a
+# parameter other than those below stops the merge rather than being lost.
 #
 #   python3 layout/merge_fingers.py IN.spice OUT.spice
 # ==============================================================================
@@ -16,6 +17,7 @@ import sys
 from collections import OrderedDict
 
 MOS_AREAS = ("ad", "as", "pd", "ps")
+HANDLED = {"fet": {"w", "l", *MOS_AREAS}, "cap_mim": {"w", "l"}}
 
 
 class NetlistError(Exception):
@@ -44,6 +46,7 @@ def merge(lines):
     out = []
     groups = OrderedDict()     # key -> [first position, count, summed areas]
     in_subckt = False
+    subckt = 0
     for line_no, raw in enumerate(lines, 1):
         line = raw.rstrip("\n")
         words = line.split()
@@ -54,7 +57,10 @@ def merge(lines):
             raise NetlistError(f"line {line_no}: continuation lines are not read")
         head = words[0].lower()
         if head == ".subckt":
+            if in_subckt:
+                raise NetlistError(f"line {line_no}: .subckt inside a subcircuit")
             in_subckt = True
+            subckt += 1
         elif head == ".ends":
             if not in_subckt:
                 raise NetlistError(f"line {line_no}: .ends without .subckt")
@@ -70,6 +76,16 @@ def merge(lines):
         params = parse_params(words[model_at + 1:], line_no)
         if "m" in params or "mult" in params:
             raise NetlistError(f"line {line_no}: instance already multiplied")
+        kind = next((kind for kind in HANDLED if kind in model), None)
+        if kind is None:
+            raise NetlistError(f"line {line_no}: device {model} is not merged")
+        unknown = sorted(set(params) - HANDLED[kind])
+        if unknown:
+            raise NetlistError(f"line {line_no}: parameter {', '.join(unknown)} is not handled")
+        missing = sorted({"w", "l"} - set(params))
+        if missing:
+            raise NetlistError(f"line {line_no}: no {', '.join(missing)}")
+        where = subckt if in_subckt else 0
         if "fet" in model:
             if len(nets) != 4:
                 raise NetlistError(f"line {line_no}: a MOSFET needs 4 nets")
@@ -78,13 +94,11 @@ def merge(lines):
                 drain, source = source, drain
                 for a, b in (("ad", "as"), ("pd", "ps")):
                     params[a], params[b] = params.get(b, 0.0), params.get(a, 0.0)
-            key = (model, drain, gate, source, body, params["w"], params["l"])
+            key = (where, model, drain, gate, source, body, params["w"], params["l"])
         elif "cap_mim" in model:
             if len(nets) != 2:
                 raise NetlistError(f"line {line_no}: a MIM capacitor needs 2 nets")
-            key = (model, nets[0], nets[1], params["w"], params["l"])
-        else:
-            raise NetlistError(f"line {line_no}: device {model} is not merged")
+            key = (where, model, nets[0], nets[1], params["w"], params["l"])
         if key in groups:
             group = groups[key]
             group[1] += 1
@@ -102,15 +116,15 @@ def merge(lines):
             merged.append(item)
             continue
         _, fingers, areas = groups[item]
-        model = item[0]
+        model = item[1]
         count += 1
         if "fet" in model:
-            _, drain, gate, source, body, w, l = item
+            _, _, drain, gate, source, body, w, l = item
             area_text = " ".join(f"{a}={fmt(areas[a] / fingers)}" for a in MOS_AREAS)
             merged.append(f"XF{count} {drain} {gate} {source} {body} {model} "
                           f"{area_text} w={fmt(w)} l={fmt(l)} m={fingers} mult={fingers}")
         else:
-            _, top, bottom, w, l = item
+            _, _, top, bottom, w, l = item
             merged.append(f"XF{count} {top} {bottom} {model} w={fmt(w)} l={fmt(l)} "
                           f"m={fingers} mult={fingers}")
     return merged

@@ -114,6 +114,32 @@ def test_stage1_garbled_samples_fail(garble):
         fit_stage1(garble(stage1_samples(0.9996, 0.4985, 0.0, 0.0, 0.0)), VREF)
 
 
+@pytest.mark.parametrize("delay", [1.5e-9, -0.7e-9])
+def test_stage1_delay_of_the_held_input_comes_back(delay):
+    slopes = [4e6, 0, 0, 0, -4e6, 0, -4e6, 0, 4e6, 0, 0, -4e6, 4e6, 0, 0, 0]
+    samples, v1 = [], 0.0
+    for (x, y1), slope in zip(STAGE1[1:], slopes):
+        after = 0.9996 * v1 + 0.4985 * (x - slope * delay - VREF * y1)
+        samples.append([x, y1, v1, after, slope])
+        v1 = after
+    fit = fit_stage1(samples, VREF)
+    assert fit["delay_s"] == pytest.approx(delay, abs=1e-13)
+    assert fit["gain"] == pytest.approx(0.4985, abs=1e-9)
+    assert fit["sigma"]["delay_s"] < 1e-12
+
+
+def test_stage1_without_slopes_has_no_delay():
+    fit = fit_stage1(stage1_samples(0.9996, 0.4985, 0.0, 0.0, 0.0), VREF)
+    assert fit["delay_s"] == 0.0
+
+
+def test_stage1_slopes_of_one_sign_fail():
+    samples = [row + [4e6 if index % 3 == 0 else 0.0]
+               for index, row in enumerate(stage1_samples(0.9996, 0.4985, 0.0, 0.0, 0.0))]
+    with pytest.raises(FitError):
+        fit_stage1(samples, VREF)
+
+
 def test_stage1_needs_a_positive_reference():
     with pytest.raises(FitError):
         fit_stage1(stage1_samples(1.0, 0.5, 0.0, 0.0, 0.0), 0.0)

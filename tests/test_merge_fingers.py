@@ -96,3 +96,32 @@ def test_garbled_lines_fail(line):
 def test_unterminated_subcircuit_fails():
     with pytest.raises(NetlistError):
         merge([".subckt cell a", f"X0 a a a a {NFET} w=1 l=1"])
+
+
+# ------------------------------------------------------------------------------
+# Subcircuits and parameters
+# ------------------------------------------------------------------------------
+def test_fingers_join_only_within_their_subcircuit():
+    merged = merge([
+        ".subckt first x g y vss", f"X0 x g y vss {NFET} w=4 l=2", ".ends first",
+        ".subckt second x g y vss", f"X0 x g y vss {NFET} w=4 l=2", ".ends second"])
+    assert [params(inst)["m"] for inst in instances(merged)] == [1, 1]
+    assert merged.index(".ends first") > merged.index(next(line for line in merged if line.startswith("XF")))
+    second = merged[merged.index(".subckt second x g y vss") + 1]
+    assert second.startswith("XF") and "m=1" in second
+
+
+@pytest.mark.parametrize("extra", ["nf=2", "sa=0.5", "delvto=0.01"])
+def test_unhandled_parameter_fails(extra):
+    with pytest.raises(NetlistError, match="not handled"):
+        merge(wrap(f"X0 a b c vss {NFET} w=4 l=2", f"X1 a b c vss {NFET} w=4 l=2 {extra}"))
+
+
+def test_mim_with_a_fet_parameter_fails():
+    with pytest.raises(NetlistError, match="not handled"):
+        merge(wrap(f"X0 a b {MIM} w=6.92 l=6.92 ad=1"))
+
+
+def test_nested_subcircuit_fails():
+    with pytest.raises(NetlistError):
+        merge([".subckt outer a", ".subckt inner a", ".ends inner", ".ends outer"])

@@ -120,3 +120,84 @@ def test_counted_ratios_scale_every_part_by_cf():
     assert ratios.y1 == pytest.approx(64 / 17)
     assert ratios.coarse == pytest.approx((8 / 17,) * 3)
     assert ratios.fine == pytest.approx((1 / 17,) * 15)
+
+
+# ------------------------------------------------------------------------------
+# Stage 1 from its block run
+# ------------------------------------------------------------------------------
+BLOCK_VREF = 0.79914
+
+
+def block_run(delay=1.5e-9, noise=0.0, seed=4):
+    """Synthetic stage-1 block run on a dropped reference, with the input
+    held delay before the read instant on ramped transfers."""
+    truth = replace(model.IDEAL, vref=BLOCK_VREF, pole=0.9994, gain=0.4982, dac=120e-6,
+                    x3=-2e-4, v3=-3e-3, offset=80e-6)
+    rng = np.random.default_rng(seed)
+    levels = [0.4, -0.8, -0.8, 0.8, -0.6, 0.6, 0.2, -0.4, 0.0, -0.8, -0.6, 0.4, -0.2, 0.6, 0.8, -0.4]
+    codes = [0, 0, 0, 0, 0, 1, 0, -1, -1, -1, 0, -1, 0, 0, 1, 0]
+    slopes = [4e6, 0, 0, 0, -4e6, 0, -4e6, 0, 4e6, 0, 0, -4e6, 4e6, 0, 0, 0]
+    samples, v1 = [], 0.0
+    for x, y1, slope in zip(levels, codes, slopes):
+        after = model.stage1_step(v1, x - slope * delay, y1, truth) + noise * rng.standard_normal()
+        samples.append([x, y1, v1, after, slope])
+        v1 = after
+    return truth, samples
+
+
+def test_block_run_steps_back_to_its_fit_rms():
+    from amants.blockfit import fit_stage1
+    _, samples = block_run(noise=20e-6)
+    fit = fit_stage1(samples, BLOCK_VREF)
+    assert fit["delay_s"] == pytest.approx(1.5e-9, abs=0.1e-9)
+    params = model.stage1_parameters({**fit, "vref": BLOCK_VREF})
+    x, y1, before, after, slope = np.asarray(samples).T
+    held = x - slope * fit["delay_s"]
+    assert model.step_rms_uv(held, y1, before, after, params) == pytest.approx(fit["fit_rms_uv"], rel=0.02)
+
+    # stepped on 0.8 V, every unit of Y1 carries gain x 0.86 mV
+    nominal = replace(params, vref=model.VREF)
+    assert model.step_rms_uv(held, y1, before, after, nominal) > 10 * fit["fit_rms_uv"]
+    # read at the read instant, the ramped transfers carry 3 mV of input
+    assert model.step_rms_uv(x, y1, before, after, params) > 10 * fit["fit_rms_uv"]
+
+
+def test_exact_stage1_steps_with_no_error():
+    truth, samples = block_run()
+    x, y1, before, after, slope = np.asarray(samples).T
+    assert model.step_rms_uv(x - slope * 1.5e-9, y1, before, after, truth) < 1e-6
+    assert model.step_rms_uv(x - slope * 3e-9, y1, before, after, truth) > 100
+
+
+@pytest.mark.parametrize("records", [([], [], [], []), ([0.1], [0], [0.0], [0.1, 0.2]),
+                                     ([0.1], [0], [np.nan], [0.1])])
+def test_garbled_stage1_records_fail(records):
+    with pytest.raises(ValueError):
+        model.step_rms_uv(*records)
+
+
+# ------------------------------------------------------------------------------
+# Draws and the error budget
+# ------------------------------------------------------------------------------
+def test_draws_of_one_seed_are_independent():
+    offsets = [model.comparator_offsets(seed)[0][0] for seed in range(1000)]
+    ratios = [model.drawn_ratios(seed, model.unit_sigma(1.62), 0.0).v1 for seed in range(1000)]
+    assert abs(np.corrcoef(offsets, ratios)[0, 1]) < 0.12
+    first = model.comparator_offsets(7)
+    assert first == model.comparator_offsets(7)
+    assert first != model.comparator_offsets(8)
+
+
+def test_budget_keeps_pole_and_cubic_in_one_line():
+    curved = replace(model.IDEAL, pole=0.99, v3=-0.03)
+    draws = [(curved, seed) for seed in (1, 2, 3)]
+    budget = model.error_budget(draws, length=2048, cycles=37)
+    assert budget["curve"] > 3 * budget["curve_resolution"]
+    for name in ("offsets", "thermal", "leak", "short", "distortion"):
+        assert abs(budget[name]) <= budget[f"{name}_resolution"] + 1e-9
+    assert "pole" not in budget and "resolution" not in budget
+
+
+def test_budget_needs_two_draws():
+    with pytest.raises(ValueError):
+        model.error_budget([(model.IDEAL, 1)], length=2048, cycles=37)

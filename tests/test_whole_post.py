@@ -121,3 +121,18 @@ def test_replay_records_line_up_with_the_codes(tmp_path):
     assert np.array_equal(replay["y1"], record["y1"][start:start + len(replay["x"])])
     v1 = model.replay_stage1(replay["x"], replay["y1"], replay["v1"][0])
     assert model.agreement_pct(4 * replay["v1"] - 1.6 * replay["y1"], 4 * v1 - 1.6 * replay["y1"]) < 1e-9
+
+
+def test_replay_input_is_read_its_delay_early(tmp_path):
+    sys.path.insert(0, str(SCRIPT.parent))
+    import whole_post
+    record = synthetic.whole_run(tmp_path / "whole.raw")
+    on_time = whole_post.main(tmp_path)
+    # the synthetic input changes at each period's start, 23 ns before P1E falls
+    early = whole_post.main(tmp_path, delay=30e-9)
+    late = whole_post.main(tmp_path, delay=-30e-9)
+    start = len(record["x"]) - len(on_time["x"]) - 1
+    count = len(on_time["x"])
+    assert np.allclose(early["x"], record["x"][start - 1:start - 1 + count])
+    assert np.allclose(late["x"], record["x"][start + 1:start + 1 + count])
+    assert np.allclose(whole_post.main(tmp_path, delay=20e-9)["x"], on_time["x"])
