@@ -543,21 +543,24 @@ not help. The model bench then takes the noise at 85 C, the noise row's
 temperature, which reads higher than the corner's own would, and says so in
 its log.
 
-6.8 Replay of the whole run off by 0.57 mV a step (open)
---------------------------------------------------------
+6.8 Replay of the whole run off by 0.57 mV a step
+-------------------------------------------------
 Replayed on the whole run's own input and Y1 codes (tt, command run of
 2026-12-21), the model's one-step prediction of V1 was off by 0.57 mV rms,
-against the 25 µV of the block run's fit. A least-squares fit of the error
-gave 0.51 mV per unit of Y1 and a term in the input's slope that puts the
-sampling instant 0.65 ns before the P1E crossing at VDD/2 where the input is
-read; with both the error fell to 21 µV. At ss_hot (command run of commit
-7dd452e) the error was 1.09 mV rms, the slope term put the instant 1.5 ns
-early and the Y1 term was 0.40 mV, and the agreement was 2.19 % against its
-2 %, where tt read 0.87 %. The one-step errors add as a random walk over the
-128 samples, because the replay has no loop to pull it back. The first term
-is the input read instant of the whole bench, the second the DAC reference
-of the whole circuit, loaded by the residue and coarse DACs that the block
-run leaves idle. Neither is fitted to the whole run, because that would make
-the replay a fit of the circuit it is compared with. The next attempt reads
-the input at the instant the input switch opens, and drives the residue's
-Y1 DAC in the block run.
+against the 25 µV of the block run's fit. At ss_hot (command run of commit
+7dd452e) the error was 1.09 mV rms and the agreement 2.19 % against its 2 %.
+The one-step errors add up over the 128 samples, because the replay has no
+loop to pull them back. Two causes were found, and neither is DAC loading by
+stage 2, which the first reading of the error blamed. The model stepped
+stage 1 with VREF at 0.8 V while its block fit had been made against the
+measured reference (0.79914 V at ss_hot, 5 Ω sources under the ladder
+current), so every unit of Y1 carried the gain times 0.86 mV. The whole
+bench read the input at the P1E crossing of VDD/2, later than Cs holds it,
+and the replay integrated that slope error. The model now takes VREF from
+the block run, and six of the stage-1 block run's transfers ramp their input
+through P1 at ±4 mV/ns, so the fit finds how long before the read instant Cs
+holds the input (1.43 ns at ss_hot, 0.28 ns at ff_cold, commit 371fd2e); the
+replay reads the whole run's input that much earlier. Neither term is fitted
+to the whole run. At ss_hot the one-step error fell to 70 µV, below the block
+fit's own 83 µV, and the agreement to 0.82 % (signoff sim of commit
+371fd2e).
