@@ -562,5 +562,5 @@ through P1 at ±4 mV/ns, so the fit finds how long before the read instant Cs
 holds the input (1.43 ns at ss_hot, 0.28 ns at ff_cold, commit 371fd2e); the
 replay reads the whole run's input that much earlier. Neither term is fitted
 to the whole run. At ss_hot the one-step error fell to 70 µV, below the block
-fit's own 83 µV, and the agreement to 0.82 % (signoff sim of commit
-371fd2e).
+fit's own 83 µV, and the agreement to 0.82 %; at tt to 34 µV against a fit of
+20 µV, and 0.53 % (signoff sim runs of commit 371fd2e).
