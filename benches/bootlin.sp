@@ -38,14 +38,16 @@ XTRN tsn p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * The residue of the fit is tens of microvolts, and ngspice's default
 * tolerances leave about 0.2 mV of step-to-step error on the plates, which
-* read as -73 dBc at ff_cold.
+* read as -73 dBc at ff_cold. At tt, reltol=1e-4 moved the figure from -107
+* to -117 dBc, and trtol=20 to -108 dBc, so the tolerances stay. A 1 ns step
+* limit in place of 0.1 ns took a sixth off the run and moved it by 0.1 dB.
 .option klu reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .control
 set num_threads=1
 set filetype=binary
 save v(vdd_source) v(p2) v(p1e) v(known) v(bsp) v(bsn) v(tsp) v(tsn)
-tran 0.05n 3.4u 0 0.1n
+tran 0.05n 3.4u 0 1n
 write bootlin.raw
 .endc
 .end

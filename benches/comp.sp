@@ -61,16 +61,21 @@ XDUT vddc 0 tp7 tm7 wp wn p1 p1b p1e p1eb p2 p2b sa vcm vbn q qb comparator
 set num_threads=1
 save v(q) v(qb) v(sa) v(vdd) i(vdut)
 
-* binary search for the trip point over +-200 mV, one decision a run
+* Binary search for the trip point over +-200 mV, one decision a run. W is
+* altered on its sources, as a reset reloads the whole deck. Steps of up to
+* 0.5 ns in place of 0.1 ns halve the time points, and moved 4 of the 40 tt
+* trip points by one search step of 0.1 mV.
 set lo = 0.5
 set hi = 0.9
 let k = 0
 while k < 12
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
-  alterparam vw = $mid
-  reset
-  tran 0.1n 50.8n
+  let level_p = 0.9 + mid / 2
+  let level_n = 0.9 - mid / 2
+  alter vwp dc = $&level_p
+  alter vwn dc = $&level_n
+  tran 0.1n 50.8n 0 0.5n
   let half = v(vdd)[0] / 2
   let qend = v(q)[length(v(q)) - 1]
   if qend > half
@@ -91,7 +96,7 @@ set wb = "$&wb"
 alterparam vw = $wb
 alterparam qi = 0
 reset
-tran 0.1n 52n
+tran 0.1n 52n 0 0.5n
 let half = v(vdd)[0] / 2
 meas tran tup trig v(sa) val=$&half rise=1 targ v(q) val=$&half rise=1
 meas tran istat avg i(vdut) from=30n to=48n
@@ -102,7 +107,7 @@ set wb = "$&wb"
 alterparam vw = $wb
 alterparam qi = 1
 reset
-tran 0.1n 52n
+tran 0.1n 52n 0 0.5n
 let half = v(vdd)[0] / 2
 meas tran tdn trig v(sa) val=$&half rise=1 targ v(qb) val=$&half rise=1
 let tdec = max($tup, tdn) * 1e9

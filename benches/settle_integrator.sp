@@ -3,8 +3,9 @@ Amants drawn integrator settling of a full-scale step
 * The integrator comes from its extracted layout; the blocks not yet drawn are
 * included here. Real clock generator and loads (residue, flash). Cs takes
 * +0.8 V in P1 and the DAC subtracts -VREF in P2, so V1 steps from -0.4 V to
-* +0.4 V. The same run with a 2 us P2 is the settled reference. V1 is read as
-* P2E starts to fall, before the switch edge disturbs it.
+* +0.4 V. The same run with a 0.5 us P2 is the settled reference. V1 is read
+* as P2E starts to fall, before the switch edge disturbs it. The drawn
+* integrator's V1 moved by 5e-7 of the step from 0.5 us to 1.5 us into P2.
 * ------------------------------------------------------------------------------
 .include cells/ota2.spice
 .include cells/residue.spice
@@ -33,7 +34,7 @@ VINN inn_source 0 0.5
 RINP inp_source inp 50
 RINN inn_source inn 50
 
-* first P2 lasts 23.5 ns, or 2 us for the reference
+* first P2 lasts 23.5 ns, or 0.5 us for the reference
 .param tlow = 24.9n
 VCLK clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n {24.9n + tlow + 200p})
 RCLK clk_source clk 50
@@ -87,9 +88,9 @@ meas tran vstart find v1 at=20n
 meas tran vfast find v1 at=tend
 set vstart = $&vstart
 set vfast = $&vfast
-alterparam tlow = 2.0u
+alterparam tlow = 0.5u
 reset
-tran 0.05n 2.04u 0 2n
+tran 0.05n 0.54u 0 2n
 let edge = 0.9 * v(vdd_source)[0]
 meas tran tlong when v(p2e)=$&edge fall=1 td=5n
 let v1 = v(v1p) - v(v1n)

@@ -122,121 +122,56 @@ IC2b 0 cm2ib dc 0 ac 1
 
 .control
 set num_threads=1
-save v(fb1pa) v(fb1na) v(fb2pa) v(fb2na) v(cm1ia) v(cm2ia) v(fb1pb) v(fb1nb) v(fb2pb) v(fb2nb) v(cm1ib) v(cm2ib) v(v1pa) v(v1na) v(wpa) v(wna) v(cm1oa) v(cm2oa) v(xinta.sumn) v(xresa.sumn)
+save v(fb1pa) v(fb1na) v(fb2pa) v(fb2na) v(cm1ia) v(cm2ia) v(fb1pb) v(fb1nb) v(fb2pb) v(fb2nb) v(cm1ib) v(cm2ib)
 save i(vd1pa) i(vd1pb) i(vd1na) i(vd1nb) i(vd2pa) i(vd2pb) i(vd2na) i(vd2nb) i(vc1a) i(vc1b) i(vc2a) i(vc2b)
 
 * ------------------------------------------------------------------------------
-* P2
+* P2, then P1
 * ------------------------------------------------------------------------------
-op
-print v(v1pa) v(v1na) v(wpa) v(wna) v(cm1oa) v(cm2oa) v(xinta.sumn) v(xresa.sumn)
-ac dec 40 1k 10g
-let va1 = (v(fb1pa) - v(fb1na)) / 2
-let ia1 = (i(vd1pa) - i(vd1na)) / 2
-let vb1 = (v(fb1pb) - v(fb1nb)) / 2
-let ib1 = (i(vd1pb) - i(vd1nb)) / 2
-let va2 = (v(fb2pa) - v(fb2na)) / 2
-let ia2 = (i(vd2pa) - i(vd2na)) / 2
-let vb2 = (v(fb2pb) - v(fb2nb)) / 2
-let ib2 = (i(vd2pb) - i(vd2nb)) / 2
-let t1 = -1 / (1 - 1 / (2 * (ia1 * vb1 - va1 * ib1) + va1 + ib1))
-let t2 = -1 / (1 - 1 / (2 * (ia2 * vb2 - va2 * ib2) + va2 + ib2))
-let t3 = -1 / (1 - 1 / (2 * (i(vc1a) * v(cm1ib) - v(cm1ia) * i(vc1b)) + v(cm1ia) + i(vc1b)))
-let t4 = -1 / (1 - 1 / (2 * (i(vc2a) * v(cm2ib) - v(cm2ia) * i(vc2b)) + v(cm2ia) + i(vc2b)))
-let gain = mag(t1)
-let margin = 180 + 180 / pi * cph(t1)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P2 ota1: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set ota1_P2 = $&pm
-let gain = mag(t2)
-let margin = 180 + 180 / pi * cph(t2)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P2 ota2: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set ota2_P2 = $&pm
-let gain = mag(t3)
-let margin = 180 + 180 / pi * cph(t3)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P2 cm1: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set cm1_P2 = $&pm
-let gain = mag(t4)
-let margin = 180 + 180 / pi * cph(t4)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P2 cm2: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set cm2_P2 = $&pm
+* Each loop's crossover and margin are cleared before its measures. A loop
+* whose gain does not fall through unity inside the sweep is not measured
+* and gets a margin of 0, so it fails its row and keeps no other loop's
+* crossover. No separate op runs, because ac finds its own and the operating
+* point takes nearly all of the time.
+set phase = "P2"
+foreach level 1 0
+  alter vph dc = $level
+  ac dec 40 1k 10g
+  let va1 = (v(fb1pa) - v(fb1na)) / 2
+  let ia1 = (i(vd1pa) - i(vd1na)) / 2
+  let vb1 = (v(fb1pb) - v(fb1nb)) / 2
+  let ib1 = (i(vd1pb) - i(vd1nb)) / 2
+  let va2 = (v(fb2pa) - v(fb2na)) / 2
+  let ia2 = (i(vd2pa) - i(vd2na)) / 2
+  let vb2 = (v(fb2pb) - v(fb2nb)) / 2
+  let ib2 = (i(vd2pb) - i(vd2nb)) / 2
+  let t_ota1 = -1 / (1 - 1 / (2 * (ia1 * vb1 - va1 * ib1) + va1 + ib1))
+  let t_ota2 = -1 / (1 - 1 / (2 * (ia2 * vb2 - va2 * ib2) + va2 + ib2))
+  let t_cm1 = -1 / (1 - 1 / (2 * (i(vc1a) * v(cm1ib) - v(cm1ia) * i(vc1b)) + v(cm1ia) + i(vc1b)))
+  let t_cm2 = -1 / (1 - 1 / (2 * (i(vc2a) * v(cm2ib) - v(cm2ia) * i(vc2b)) + v(cm2ia) + i(vc2b)))
+
+  foreach loop ota1 ota2 cm1 cm2
+    let gain = mag(t_$loop)
+    let margin = 180 + 180 / pi * cph(t_$loop)
+    let low_db = db(gain[0])
+    let fc = 0
+    let pm = 0
+    if (gain[0] > 1) & (gain[length(gain) - 1] < 1)
+      meas ac fc when gain=1 fall=1
+      meas ac pm find margin at=$&fc
+      let fc_mhz = fc / 1e6
+      echo "$phase $loop: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
+    else
+      echo "$phase $loop: no unity crossing from 1 kHz to 10 GHz, loop gain at 1 kHz $&low_db dB, margin set to 0"
+    end
+    set {$loop}_$phase = $&pm
+  end
+  set phase = "P1"
+end
 
 * ------------------------------------------------------------------------------
-* P1
+* Lower of the two phases
 * ------------------------------------------------------------------------------
-alter vph dc = 0
-op
-print v(v1pa) v(v1na) v(wpa) v(wna) v(cm1oa) v(cm2oa) v(xinta.sumn) v(xresa.sumn)
-ac dec 40 1k 10g
-let va1 = (v(fb1pa) - v(fb1na)) / 2
-let ia1 = (i(vd1pa) - i(vd1na)) / 2
-let vb1 = (v(fb1pb) - v(fb1nb)) / 2
-let ib1 = (i(vd1pb) - i(vd1nb)) / 2
-let va2 = (v(fb2pa) - v(fb2na)) / 2
-let ia2 = (i(vd2pa) - i(vd2na)) / 2
-let vb2 = (v(fb2pb) - v(fb2nb)) / 2
-let ib2 = (i(vd2pb) - i(vd2nb)) / 2
-let t1 = -1 / (1 - 1 / (2 * (ia1 * vb1 - va1 * ib1) + va1 + ib1))
-let t2 = -1 / (1 - 1 / (2 * (ia2 * vb2 - va2 * ib2) + va2 + ib2))
-let t3 = -1 / (1 - 1 / (2 * (i(vc1a) * v(cm1ib) - v(cm1ia) * i(vc1b)) + v(cm1ia) + i(vc1b)))
-let t4 = -1 / (1 - 1 / (2 * (i(vc2a) * v(cm2ib) - v(cm2ia) * i(vc2b)) + v(cm2ia) + i(vc2b)))
-let gain = mag(t1)
-let margin = 180 + 180 / pi * cph(t1)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P1 ota1: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set ota1_P1 = $&pm
-let gain = mag(t2)
-let margin = 180 + 180 / pi * cph(t2)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P1 ota2: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set ota2_P1 = $&pm
-let gain = mag(t3)
-let margin = 180 + 180 / pi * cph(t3)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P1 cm1: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set cm1_P1 = $&pm
-let gain = mag(t4)
-let margin = 180 + 180 / pi * cph(t4)
-meas ac fc when gain=1 fall=1
-meas ac pm find margin at=$&fc
-meas ac lowgain find gain at=1k
-let fc_mhz = fc / 1e6
-let low_db = db(lowgain)
-echo "P1 cm2: crossover $&fc_mhz MHz, margin $&pm deg, loop gain at 1 kHz $&low_db dB"
-set cm2_P1 = $&pm
-
-* lower of the two phases
 let a = $ota1_P2
 let b = $ota1_P1
 let lower = a * (a le b) + b * (b lt a)

@@ -74,8 +74,11 @@ op
 let reference = v(io2)
 alterparam cm_start = $&reference
 reset
+* A 0.5 ns step limit in place of 0.2 ns takes 40 % of the time points off
+* the transient, and moved the error from 0.599 % to 0.597 % at tt and from
+* 0.862 % to 0.868 % at ss_cold.
 save v(wp) v(wn) v(p2e) v(p1e) v(v1p) v(v1n) v(vrefp) v(vrefn) v(vdd_source)
-tran 0.05n 152n 0 0.2n
+tran 0.05n 152n 0 0.5n
 let edge = 0.9 * v(vdd_source)[0]
 meas tran tprev when v(p2e)=$&edge fall=2 td=5n
 meas tran tend when v(p2e)=$&edge fall=3 td=5n
