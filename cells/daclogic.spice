@@ -10,21 +10,55 @@
 + FD13 FD14 FDB0 FDB1 FDB2 FDB3 FDB4 FDB5 FDB6 FDB7 FDB8 FDB9 FDB10 FDB11 FDB12 FDB13 FDB14 Y1D1
 + Y1D0
 
-* Y1 DAC, stage 1 and stage 2, P2
-Xypb P2 H         VSS VSS VDD VDD YPB        sky130_fd_sc_hd__nand2_4   $ about 6 switch gates each
-Xyp  YPB          VSS VSS VDD VDD YP         sky130_fd_sc_hd__inv_4
-Xyzb P2 HB L      VSS VSS VDD VDD YZB        sky130_fd_sc_hd__nand3_4
-Xyz  YZB          VSS VSS VDD VDD YZ         sky130_fd_sc_hd__inv_4
-Xynb P2 LB        VSS VSS VDD VDD YNB        sky130_fd_sc_hd__nand2_4
-Xyn  YNB          VSS VSS VDD VDD YN         sky130_fd_sc_hd__inv_4
+* Y1 DAC, stage 1 and stage 2, P2, about 6 switch gates each. The kit's nand_4
+* and inv_4 are written out with each set of parallel fingers as one instance
+* of m = 4, because the long runs load every instance.
+XypbN1  YPB    P2     ypb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XypbN2  ypb_1  H      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XypbP1  YPB    P2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XypbP2  YPB    H      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XypN    YP     YPB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XypP    YP     YPB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* coarse tap selection, P1
-Xselpb P1 H         VSS VSS VDD VDD SELPB    sky130_fd_sc_hd__nand2_2
-Xselp  SELPB        VSS VSS VDD VDD SELP     sky130_fd_sc_hd__inv_2
-Xselzb P1 HB L      VSS VSS VDD VDD SELZB    sky130_fd_sc_hd__nand3_2
-Xselz  SELZB        VSS VSS VDD VDD SELZ     sky130_fd_sc_hd__inv_2
-Xselnb P1 LB        VSS VSS VDD VDD SELNB    sky130_fd_sc_hd__nand2_2
-Xseln  SELNB        VSS VSS VDD VDD SELN     sky130_fd_sc_hd__inv_2
+XyzbN1  YZB    P2     yzb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XyzbN2  yzb_1  HB     yzb_2  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XyzbN3  yzb_2  L      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XyzbP1  YZB    P2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XyzbP2  YZB    HB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XyzbP3  YZB    L      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XyzN    YZ     YZB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XyzP    YZ     YZB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XynbN1  YNB    P2     ynb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XynbN2  ynb_1  LB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XynbP1  YNB    P2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XynbP2  YNB    LB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XynN    YN     YNB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XynP    YN     YNB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* coarse tap selection, P1, the kit's nand_2 and inv_2 written out
+XspbN1  SELPB  P1     spb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XspbN2  spb_1  H      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XspbP1  SELPB  P1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XspbP2  SELPB  H      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XspN    SELP   SELPB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XspP    SELP   SELPB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XszbN1  SELZB  P1     szb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XszbN2  szb_1  HB     szb_2  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XszbN3  szb_2  L      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XszbP1  SELZB  P1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XszbP2  SELZB  HB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XszbP3  SELZB  L      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XszN    SELZ   SELZB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XszP    SELZ   SELZB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XsnbN1  SELNB  P1     snb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XsnbN2  snb_1  LB     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XsnbP1  SELNB  P1     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XsnbP2  SELNB  LB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XsnN    SELN   SELNB  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=2 mult=2 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XsnP    SELN   SELNB  VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * coarse DAC, P2
 Xcu0b P2 C0        VSS VSS VDD VDD CUB0      sky130_fd_sc_hd__nand2_1   $ one 1 um switch a side

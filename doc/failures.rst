@@ -133,8 +133,35 @@ to 23 mV. It has the same minimum CMFB switches. Its CMFB gates hold about
 440 fF with low-Vt switches as in OTA1 gave 2.75 µs at tt but 3.31 µs at
 ss_cold, where OTA2 then rested 26 to 31 mV below VCM; 440 fF with the
 minimum switches left it 43 to 53 mV off, and 220 fF with low-Vt switches
-gave 3.70 µs at tt and 3.96 µs at ss_cold. None is kept. A smaller CMFB gate
-load, or a start-up path that presets OTA2's CMFB control, is the next step.
+gave 3.70 µs at tt and 3.96 µs at ss_cold. None is kept.
+
+The start-up bench then read the last entry into the window and never checked
+that the common modes stayed inside it, and it loaded W with a fixed 200 fF.
+It now samples both common modes 2 ns before each P1 and each P2 fall, with
+W and V1 loaded by the 20 comparator input networks on their own phases, and
+prints the time after which every sample stays within 20 mV to the end of a
+3.5 µs run, or the run's length where none does. On the committed OTA2 it
+reads 3.15 to 3.50 µs, and at ff_cold W's common mode ends 20.9 mV off.
+
+A redesign of OTA2's common-mode loop met the row at every corner (1.65 to
+1.85 µs, signoff sim runs of 2026-12-22). Its CMFB sources were 2 x 48
+fingers of w = 4, l = 0.5, so the control carried about 1.2 pF instead of
+10 pF and a refresh moved it by a tenth of its error. Short gates do not
+track IREF over the corners, so a 1/40 copy of the main branch set a new
+refresh voltage, which held the outputs within 1.1 mV of VCM at rest. The
+switches on the refresh capacitors' outer plates, which pass VCM and W,
+were regular-Vt at 0.42 µm and nearly off at ss_cold, so each refresh kept
+30 % of the P1 voltage and, with W apart, left W's common mode 20 mV low;
+they became low-Vt 6 µm transmission gates. Two NMOS in series, gated by
+OUTP and OUTN, lifted the control while both outputs sat high after
+power-up. Every margin held (OTA2 74.9 to 80.0°, CMFB 71.2 to 79.3°). It is
+kept out because it was built and judged with the estimated wire loads of
+'OTA2 too slow under its estimated loads', and with those loads the model
+missed 64 dB at ss_hot; without them the model's stage-1 block run found no
+operating point at ss_cold. Tried and dropped on the way: a kick on OTA2's
+tail gate (the bias latched with IREF at 1.44 V), refresh capacitors twice
+the sense capacitors (P1 CMFB margin 57.9° at ss_cold), and sense and
+refresh capacitors of 110 and 165 fF (no better).
 
 1.15 OTA2 slower at twice OTA1's size
 -------------------------------------
@@ -199,6 +226,23 @@ tt. Every multiplied device of OTA2, and every joined instance of the drawn
 integrator's extraction, now repeats m as mult. OTA1's schematic is judged
 by LVS against its layout and has no mismatch bench, so it keeps m alone.
 
+1.20 OTA2 too slow under its estimated loads (open)
+--------------------------------------------------
+OTA2 and the residue integrator carried no wire loads. Scaled from the drawn
+OTA1's extraction (folding nodes 500 fF, outputs 330 fF, tail 655 fF, the
+summing nodes 230 fF and C1's top plates 125 to 200 fF), they lower OTA2's
+P2 feedback factor to about 0.05 and its P2 crossover to about 40 MHz at
+ss_hot, and the transfer error at ss_hot rose from 1.41 to 2.65 %. The
+residue's summing-node and top-plate loads take the larger share (1.49 %
+with OTA2's loads alone, 1.69 % with the residue's alone). The model's
+stage-2 fit then gave a transfer 3.85 % short at ss_hot and its SNDR fell
+to 63.3 dB. A 2 mA tail gave 2.04 % (ss_hot) and 1.90 % (ss_cold) and
+64.59 dB at ss_hot, and 32 or 64 input fingers in place of 48 did no better
+(3.21 and 2.59 %), because the input pair's gates are already most of the
+summing node. A floating 40 fF between the two summing nodes stopped the
+stage-2 block run at ss_hot with a time step too small, and was taken to
+ground. The loads wait for an OTA2 that is fast enough under them.
+
 2. Clock generator, DAC logic and bootstrap
 ===========================================
 
@@ -246,6 +290,24 @@ staircase of about 0.2 mV on the sampled charge, the size of ngspice's
 default relative tolerance on a 1 V node, so the figure was the simulator's
 and not the switch's. The bench runs at reltol = 1e-5 and vntol = 1e-8, as
 the comparator bench does (see 3.5).
+
+2.8 Delay chains too costly in the whole run
+--------------------------------------------
+Profiled over 32 periods of the whole modulator, the device loading took
+three quarters of the run, and the clock generator's delay cells (four
+switching nodes each, chained three deep for each gap and two deep for each
+lead) and the kit's drivers (four fingers, each an instance) were loaded at
+every iteration. Each gap and lead is now one poly-resistor and MIM ramp
+squared by one inverter, and the drivers are the kit's inv_4, nand_4 and
+nand_2 written out with their fingers as one instance of m = 4. The clock
+generator went from 236 to 90 MOSFETs and the DAC logic from 384 to 304, and
+the run's transient took 251 instead of 394 CPU-s at ss_hot and 397 instead
+of 529 at ff_cold, on the same machine and load. A single 4 µm driver device
+falls in another model bin and rose 45 % slower at ff_cold, so the fingers
+stay 1 µm wide. The first ramps were too long (a 1.6 ns lead and a 3.1 ns gap
+at ss_hot), because the poly and MIM spread about 2:1 over corners like the
+delay cells they replaced, and a ramp hung on P1E's pre-driver put P1E
+behind P1, so the lead ramp has an inverter of its own.
 
 3. Comparator, ladder and flash
 ===============================
