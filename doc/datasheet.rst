@@ -29,7 +29,8 @@ Every figure in this datasheet is marked model, schematic or extraction:
 
 - extraction: a transistor-level simulation in which the first integrator
   is Magic's extraction of its layout with parallel fingers joined, and the
-  other blocks are schematics with junction areas and estimated wire loads;
+  other blocks are schematics with junction areas and estimated wire loads
+  (none yet on OTA2 and the residue integrator, see section 9);
 - schematic: a transistor-level simulation of schematics only;
 - model: the Python model of the difference equations, whose parameters come
   from block runs of the extracted integrator and the schematic residue
@@ -84,10 +85,12 @@ estimate spreads over about 15 dB with the record's phase even for an ideal
 modulator, so that row only shows that the second stage cancels E1.
 
 The tables below were written by doc/tables.py from the sign-off run folder
-of the clean-clone CI run of commit 0020c7f on 2026-12-21, whose run of the
+of the clean-clone CI run of commit 67875a6 on 2026-12-22, whose run of the
 modulator's configuration ended SIGNOFF OPEN with only rows of the pending
 list failing. The source column marks each row model, schematic or
-extraction (RTL for the logic's bench).
+extraction (RTL for the logic's bench). The transfer_mismatch row's 20
+samples run with fast devices at 85 C and 1.62 V, where OTA2's offset
+spreads most, and are listed under ff_cold.
 
 .. include:: figures.rst
 
@@ -96,48 +99,50 @@ extraction (RTL for the logic's bench).
 
 The budget splits the in-band error at -3 dBFS into its sources. Each source
 is taken alone in the model with the corner's parameters, and its line is
-the rise of the in-band power above the ideal model's quantization, averaged
-over the five draws. The total is the model with every source at once. The
-lines do not add exactly in power, because each source changes the
-decisions and so the quantization error itself. The quantization error of
-one run scatters by about 2 % in power from draw to draw, so a line below
-about 45 uV is not resolved and can read negative; the table in section 4
-gives every line with the resolution that the bench prints.
+the rise of the in-band power above the ideal model run with the same seed,
+averaged over the five draws. The total is the model with every source at
+once. The lines do not add exactly in power, because each source changes
+the decisions and so the quantization error itself. Each line's resolution
+is two standard errors of its mean rise over the draws, and a line below it
+is not resolved and can read negative; the table in section 4 gives both.
+Stage 1's pole and output cubic share one line, because the block fit
+entangles them.
 
-In the run of section 4 the total is 208.5 uV at tt and 213.8 to 217.2 uV at
-the other corners, against the 250 uV that 64 dB allows at -3 dBFS. The
-quantization error of the ideal model is 176 uV, comparator offsets drawn at
-the specification's 15 mV add 73 uV, and thermal noise adds 59 to 80 uV
-(ff_cold's noise is taken at 85 C, see section 6). Every other line is below
-52 uV.
+In the run of section 4 the total is 202 uV at tt and 210 to 221 uV at the
+other corners, against the 250 uV that 64 dB allows at -3 dBFS. The
+quantization error of the ideal model is 173 uV, comparator offsets drawn at
+the specification's 15 mV add 92 uV, and thermal noise adds 69 to 93 uV
+(ff_cold's noise is taken at 85 C, see section 6). The stage-2 short
+transfer reads 82 uV at ss_cold, and every other line is below 50 uV, most
+of them within their resolution.
 
 The specification asks two questions of the slow corners, which the model
 bench answers from its own block runs.
 
 E1 leaks when the analog gain of the second stage misses the alpha and beta
 of the recombination. At ss_hot and ss_cold the stage-2 block run fits
-OTA2's share of the transfer to 0.992 and 0.985 and the fine step's weight
-to 0.992 and 0.988, and each 6.25 fF unit is drawn from the kit's MIM
-mismatch (0.27 % a unit). With stage 1's pole, gain and DAC error, the leak
-line reads 19.7 uV at ss_hot and 29.1 uV at ss_cold, within the budget's
-resolution. Because the fine step and the transfer share Cf, an error of Cf
+OTA2's share of the transfer to 0.992 and 0.977 and the fine step's weight
+to 0.992 and 0.985, and each 6.25 fF unit is drawn from the kit's MIM
+mismatch (0.27 % a unit). With stage 1's gain, DAC error and reference, the
+leak line reads 30.3 uV at ss_hot and 47.7 uV at ss_cold, within the
+budget's resolution. Because the fine step and the transfer share Cf, an error of Cf
 alone scales both and leaks little; an error of C1 against Cf does not. The
 model's tests show the scale: the two-step gain 7 % off reads 62.0 and
 62.3 dB, and the planted fault with one C1 segment too many (C1/Cf of 8.5)
 leaks 928 uV and reads 52.1 dB at ss_hot.
 
 A slow residue amplifier shortens each transfer, more for larger steps, and
-so moves fine codes. The block run's fit gives a transfer 1.19 % short at
-ss_hot and 1.90 % short at ss_cold for a 0.4 V step (0.47 % at tt and
-0.35 % at ff_cold). Against a transfer that is exact from the same W and
-fine step, this moves 3.0 % of the fine codes at ss_hot and 4.4 % at
-ss_cold, each by one code, and its budget line reads 33.8 and 51.6 uV.
+so moves fine codes. The block run's fit gives a transfer 1.35 % short at
+ss_hot and 2.59 % short at ss_cold for a 0.4 V step (0.49 % at tt and
+0.44 % at ff_cold). Against a transfer that is exact from the same W and
+fine step, this moves 3.5 % of the fine codes at ss_hot and 7.3 % at
+ss_cold, each by one code, and its budget line reads 48.5 and 81.6 uV.
 Because the fine error is fed back, a moved code is corrected in the next
 sample, and the error is first-order shaped.
 
 With 50 mV on one Q1 threshold and one coarse threshold, beyond the
 43.75 mV that the fine range absorbs, and no other comparator offset, the
-largest fine error is 0.76 to 1.11 LSB at -6 dBFS and 0.94 to 1.94 LSB at
+largest fine error is 0.74 to 1.02 LSB at -6 dBFS and 0.91 to 1.87 LSB at
 0 dBFS over the four corners; with 40 mV the model's test holds it at
 0.5 LSB.
 
@@ -188,19 +193,23 @@ deck finds no operating point at -40 C on the extracted integrator held in
 P2, so the model takes the first stage's noise at 85 C, the noise row's
 temperature, which reads higher than the corner's own would.
 
+The model steps stage 1 on the reference that its block run measured, not
+on the nominal 0.8 V. Six of the stage-1 block run's transfers ramp their
+input through P1 at +-4 mV/ns, so the fit also finds how long before the
+P1E crossing of VDD/2 Cs holds the input (0.3 to 1.5 ns over the corners).
+
 The model agrees with the transistors on the residue passed to the second
 stage: the whole bench replays the model's stage 1 on the circuit's own
-input and Y1 codes, with parameters from a short run of the same extracted
-integrator, and prints the RMS difference of u = 4 V1 - 1.6 Y1 over its 128
-samples in % of the 1.6 V full scale (agree_pct). It reads 0.87 % at tt and
-2.19 % at ss_hot, 1.87 % at ss_cold and 0.49 % at ff_cold in the run of section 4, against the 2 % of the
-specification. The replay adds up the one-step errors of V1 over the record.
-At ss_hot they are 1.09 mV rms, and nearly all of it is a term in the input's
-slope, which puts the instant at which Cs holds the input about 1.5 ns before
-the P1E crossing where the whole bench reads it, and 0.4 mV per unit of Y1
-from the DAC reference, which the residue and coarse DACs load in the whole
-circuit but not in the block run. Neither is fitted to the whole run; the row
-stands open.
+input, read that long before each P1E crossing, and Y1 codes, with
+parameters from a short run of the same extracted integrator, and prints
+the RMS difference of u = 4 V1 - 1.6 Y1 over its 128 samples in % of the
+1.6 V full scale (agree_pct), with the rms of the replay's one-step error
+of V1 (replay_step_uv) and the block fit's own rms beside it. The replay
+adds up the one-step errors over the record, so these two show where a
+disagreement comes from. In the run of section 4 agree_pct reads 0.44, 0.95,
+0.54 and 0.46 % at tt, ss_hot, ss_cold and ff_cold against the 2 % of the
+specification, with one-step errors of 29, 83, 121 and 73 uV against block
+fits of 21, 78, 111 and 15 uV. Nothing in them is fitted to the whole run.
 
 7. Recombination logic
 ======================
@@ -287,13 +296,14 @@ project's pending list with their analysis, with the parts of the
 specification that are not done.
 
 ==================  ==========================================================
-row                 state
+item                state
 ==================  ==========================================================
-startup             3.3 to 4.0 us against 2 us, on OTA2's common-mode start
-transfer            stage-2 transfer 0.36 to 1.41 % against 0.5 %
-transfer_mismatch   0.24 to 3.17 % over 20 mismatch samples against 0.5 %
-model_agreement     met at tt, missed at ss_hot (2.19 % against 2 %)
+startup             3.15 to 3.50 us against 2 us, on OTA2's common-mode loop
+transfer            stage-2 transfer 0.53 to 1.42 % against 0.5 %
+transfer_mismatch   0.42 to 5.38 % over 20 mismatch samples against 0.5 %
+OTA2 wire loads     estimated loads of OTA2 and the residue integrator not in
+                    the netlist; with them the model misses 64 dB at ss_hot
 ==================  ==========================================================
 
-The whole run takes 47 to 62 CPU-min a corner against the 30 aimed at, and
-the model bench's block runs 5.2 to 7.9 CPU-min a corner against about 5.
+The whole run takes 17 to 20 minutes a corner of wall time in the CI run,
+and the CI run 26 minutes on 8 cores and 135 CPU-min in all.

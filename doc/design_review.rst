@@ -79,9 +79,10 @@ one is an error in the plan's text or budget.
      - serious
      - The model replays the circuit's codes and input and compares u sample
        by sample.
-     - Model agreement row of the whole bench (0.87 % at tt, 2.19 % at
-       ss_hot against 2 %, open), and a replay test with a known 5 % gain
-       error in ``tests/test_model.py``.
+     - Model agreement row of the whole bench (0.44 to 0.95 % over the
+       corners in the clean-clone CI run of commit 67875a6; see G1 and G2),
+       and a replay test with a known 5 % gain error in
+       ``tests/test_model.py``.
    * - R7
      - OTA2 with 55 dB of gain and a 40 MHz crossover leaves a 3.4 % transfer
        error.
@@ -264,3 +265,130 @@ finding, on the schematic unless marked extracted.
        control still moves too slowly after power-up.
      - Not met: ``startup`` reads 3.3 to 4.0 µs in the CI run of commit
        1636ffc and stands in ``signoff/pending`` with its attempts.
+
+5. Findings of the review of the second and third releases
+==========================================================
+
+The drawn integrator, the model, the recombination logic and the datasheet
+were reviewed on their netlists, benches, scripts and the run folders of a
+clean-clone CI run. The whole runs were read against the model's block fits
+by stepping the model's stage 1 one sample at a time from the circuit's own
+V1, input and Y1. Figures in the last column are from the runs they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The stage-1 fit is made against the measured reference (0.79914 V at
+       ss_hot) and the model stepped with 0.8 V, so every unit of Y1 carried
+       the gain times 0.86 mV.
+     - serious
+     - The model takes VREF from the block run (stage 1) and from the
+       stage-2 block run (stage 2).
+     - ``tests/test_model.py``: a synthetic block run on a dropped reference
+       steps back to its fit's rms, and more than ten times that on 0.8 V;
+       the model bench prints ``stage1_step_uv`` beside the fit's rms at
+       every corner; ``model_agreement`` row.
+   * - G2
+     - The whole bench read the input at the P1E crossing of VDD/2, later
+       than Cs holds it, and the replay integrated that slope error (1.09 mV
+       a step at ss_hot).
+     - serious
+     - Six transfers of the stage-1 block run ramp their input through P1 at
+       ±4 mV/ns, and the fit finds how long before the read instant Cs holds
+       the input (1.43 ns at ss_hot, 0.61 ns at tt, 0.28 ns at ff_cold); the
+       replay reads the whole run's input that much earlier. The whole bench
+       prints ``replay_step_uv`` beside ``agree_pct``.
+     - ``tests/test_blockfit.py`` (the delay of a synthetic run comes back,
+       both signs) and ``tests/test_whole_post.py`` (the input read a period
+       early and late); ``model_agreement`` row at every corner: 0.44, 0.95,
+       0.54 and 0.46 % at tt, ss_hot, ss_cold and ff_cold in the clean-clone
+       CI run of commit 67875a6, with one-step errors of 29, 83, 121 and
+       73 µV against block fits of 21, 78, 111 and 15 µV.
+   * - G3
+     - The start-up figure was the last entry into the window and never
+       checked that the common mode stayed inside; W was loaded by a fixed
+       200 fF.
+     - serious
+     - The bench samples both common modes 2 ns before each P1 and each P2
+       fall and prints the time after which every sample stays within
+       20 mV to the end of a 3.5 µs run, or the run's length where none
+       does. W and V1 carry the 20 comparator input networks on their own
+       phases.
+     - ``startup`` row: 3.15 to 3.50 µs on the committed OTA2, missed and
+       pending (G6).
+   * - G4
+     - The stability bench measured four loops under the same names, so a
+       failed measurement kept another loop's crossover.
+     - serious
+     - Each loop's crossover and margin are cleared before its measures, and
+       a loop whose gain does not fall through unity between 1 kHz and
+       10 GHz prints a margin of 0.
+     - Phase-margin rows. With OTA2's feedback opened by 1 TΩ in a copy of
+       the tt deck, the bench printed ``ota2_pm_deg = 0`` and OTA1's margin
+       unchanged (69.1°); the old deck printed −124.1°, OTA1's crossover
+       carried over.
+   * - G5
+     - OTA2 and the residue integrator carried no wire loads.
+     - serious
+     - Loads scaled from OTA1's extraction were drawn up and simulated; they
+       raise the ss_hot transfer error from 1.41 to 2.65 % and drop the
+       model's SNDR at ss_hot to 63.3 dB, so they wait for a faster OTA2.
+     - Not met: ``ota2_wire_loads`` in ``signoff/pending``; design
+       failures, 'OTA2 too slow under its estimated loads'.
+   * - G6
+     - OTA2's CMFB gates are 190 times its refresh capacitors, so its
+       common mode starts slowly and ripples.
+     - serious
+     - A redesign (short CMFB gates, a replica refresh reference, wide
+       low-Vt refresh switches and a power-up preset) met the start-up row
+       at every corner with every margin kept, but only under the loads of
+       G5, where the model misses; it is recorded and kept out.
+     - Not met: ``startup`` in ``signoff/pending``; design failures,
+       'Start-up slower than its window'.
+   * - G7
+     - The transfer mismatch row ran at tt with a reason that is not true.
+     - minor
+     - The row runs its 20 samples with fast devices at 85 °C and 1.62 V,
+       where OTA2's offset spreads most, and states that cause.
+     - ``transfer_mismatch`` row (0.42 to 5.38 % there, signoff sim of
+       2026-12-22), pending with ``transfer``.
+   * - G8
+     - The CI run took 87 min and 484 CPU-min on 8 cores, which a 2-core
+       machine cannot carry in 120 min.
+     - serious
+     - The clock generator's delay chains became single RC ramps and the
+       kit's multi-finger drivers one instance each, which took a quarter
+       to a third off the whole run's transient on the same machine and
+       load. The stability bench lost its separate operating points, the
+       comparator search alters W on its sources, and the integrator's own
+       settle takes a shorter settled reference. Every bench's minutes are
+       set from measured runs.
+     - Clean-clone CI run of commit 67875a6: 26 min 19 s and 135 CPU-min on
+       8 cores, with each bench's share, in the README. The whole run's
+       time stays open until CI meets 30 minutes on two cores.
+   * - G9
+     - The finger merge joined fingers across subcircuits and dropped
+       parameters it did not key on.
+     - minor
+     - Fingers join within their own subcircuit, and any parameter other
+       than w, l and the junction areas stops the merge.
+     - ``tests/test_merge_fingers.py``: two subcircuits, nf, sa and delvto,
+       a MIM with a junction area, a nested subcircuit.
+   * - G10
+     - The error budget split stage 1's pole and cubic into lines the block
+       run never showed and printed one resolution for every line.
+     - minor
+     - Pole and output cubic form one line; each line's rise is paired with
+       the ideal model of the same seed and carries its own resolution, two
+       standard errors of its mean over the draws. Units, offsets and noise
+       are drawn from independent streams.
+     - ``tests/test_model.py`` (a curved stage 1 shows in its line alone;
+       offsets and units of one seed uncorrelated over 1,000 seeds); model
+       bench budget.

@@ -227,7 +227,7 @@ integrator's extraction, now repeats m as mult. OTA1's schematic is judged
 by LVS against its layout and has no mismatch bench, so it keeps m alone.
 
 1.20 OTA2 too slow under its estimated loads (open)
---------------------------------------------------
+---------------------------------------------------
 OTA2 and the residue integrator carried no wire loads. Scaled from the drawn
 OTA1's extraction (folding nodes 500 fF, outputs 330 fF, tail 655 fF, the
 summing nodes 230 fF and C1's top plates 125 to 200 fF), they lower OTA2's
@@ -478,6 +478,17 @@ fixed by the circuit alone at this level. The residue figure compares each
 fine code with the W and V1 of the same run, so it is not moved by this; the
 SNDR of the full record at a tighter chgtol has not been run.
 
+4.12 Stability figure kept from another loop
+---------------------------------------------
+The stability bench measured the crossover and margin of its four loops
+under the same names, and a failed measurement in ngspice keeps the previous
+value, so a dead OTA2 loop would have printed OTA2's phase at OTA1's
+crossover. With OTA2's feedback opened in a copy of the tt deck it printed
+-124.1°. Each loop's figures are now cleared first, and a loop without a
+unity crossing prints 0. The separate operating point before each AC
+analysis took 95 % of the bench's time and is gone, since the AC analysis
+finds its own.
+
 5. Layout
 =========
 
@@ -626,3 +637,23 @@ replay reads the whole run's input that much earlier. Neither term is fitted
 to the whole run. At ss_hot the one-step error fell to 70 µV, below the block
 fit's own 83 µV, and the agreement to 0.82 %; at tt to 34 µV against a fit of
 20 µV, and 0.53 % (signoff sim runs of commit 371fd2e).
+
+6.9 Offsets and units drawn from one stream
+-------------------------------------------
+The model drew a seed's comparator offsets, its MIM units and its thermal
+noise each from a generator started on that seed alone, so the first
+offset and the first unit of every draw were the same normal number, and
+the offsets and the C1/Cf ratio correlated by -0.21 over 300 seeds. Each is
+now drawn from a stream of its own, keyed by the seed and the stream.
+
+6.10 Budget lines split one fitted curve
+----------------------------------------
+Stage 1's pole and output cubic come out of one fit, entangled (1.0006 and
+-0.00366 at ss_hot), and the budget gave them separate lines: the cubic
+alone moved V1 by -0.79 mV at 0.6 V where the pair moves it -0.43 mV, so the
+distortion line described a curve the block run never showed. One
+resolution, from the scatter of the ideal model's quantization, was printed
+for every line, and ff_cold's distortion line read -42.8 µV against it. The
+pole and output cubic now form one line, each line's rise is paired with the
+ideal model of the same seed, and each line prints its own resolution.
+

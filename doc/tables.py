@@ -25,10 +25,13 @@ BUDGET = (("quantization", "quantization"), ("offsets", "comparator offsets, sig
 
 PARAMETERS = (("ota1_gain_db", "OTA1 DC gain (dB)", None),
               ("ota2_gain_db", "OTA2 DC gain (dB)", None),
+              ("vref", "stage-1 reference (V)", "stage1"),
+              ("delay_s", "stage-1 input held before its read (s)", "stage1"),
               ("pole", "stage-1 pole", "stage1"), ("gain", "stage-1 gain (V/V)", "stage1"),
               ("dac", "stage-1 DAC error (V per unit of Y1)", "stage1"),
               ("x3", "stage-1 input cubic (1/V2)", "stage1"),
               ("v3", "stage-1 output cubic (1/V2)", "stage1"),
+              ("vref", "stage-2 reference (V)", "stage2"),
               ("hold", "stage-2 hold", "stage2"), ("fine", "stage-2 fine-step weight", "stage2"),
               ("gain", "stage-2 gain", "stage2"),
               ("d3", "stage-2 step cubic (1/V2)", "stage2"),

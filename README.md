@@ -61,7 +61,7 @@ The top cell `amants` has the following ports.
 
 ## 3. Results
 
-The figures below come from the run of `bash .ci/run` on commit 0020c7f in a
+The figures below come from the run of `bash .ci/run` on commit 67875a6 in a
 clean clone with an empty HOME, whose `signoff run signoff/amants.toml` ended
 `SIGNOFF OPEN` (every failing row is in `signoff/pending`) and whose `signoff
 run signoff/integrator.toml` ended `SIGNOFF PASS`. The datasheet
@@ -72,37 +72,38 @@ Magic with its parallel fingers joined; those rows are marked extracted. The
 model's rows come from the Python model, parameterised at each corner by
 block runs of the extracted integrator and the schematic residue integrator. The
 other blocks are schematics on transistors with junction areas and estimated
-wire and plate loads. The gain bench simulates OTA1's and OTA2's schematics,
-and the transfer bench holds no integrator. The corners are tt (27 °C,
-1.8 V), ss_hot (85 °C, 1.62 V), ss_cold (-40 °C, 1.62 V) and ff_cold (-40 °C,
-1.98 V); the noise row is taken at 85 °C at every corner. The power figures
-off tt are printed by the same whole runs, whose power row is judged at tt
-alone.
+wire and plate loads, except OTA2 and the residue integrator, whose estimated
+loads are not in the netlist yet (see below). The gain bench simulates OTA1's
+and OTA2's schematics, and the transfer bench holds no integrator. The
+corners are tt (27 °C, 1.8 V), ss_hot (85 °C, 1.62 V), ss_cold (-40 °C,
+1.62 V) and ff_cold (-40 °C, 1.98 V); the noise row is taken at 85 °C at
+every corner. The power figures off tt are printed by the same whole runs,
+whose power row is judged at tt alone.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.12 | 64.55 | 64.96 | 64.79 | met |
-| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 69.18 | 68.20 | 68.70 | 68.02 | met |
-| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.87 | 2.19 | 1.87 | 0.49 | missed at ss_hot |
-| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 57.5 | 58.1 | 56.6 | 58.7 | met |
-| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.547 | 0.589 | 0.931 | 0.494 | met |
+| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.44 | 64.86 | 64.82 | 65.08 | met |
+| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 68.87 | 68.19 | 68.70 | 68.96 | met |
+| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.44 | 0.95 | 0.54 | 0.46 | met |
+| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 56.3 | 60.8 | 55.3 | 58.4 | met |
+| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.556 | 0.550 | 0.864 | 0.545 | met |
 | Q1 and coarse decisions over 30 mV wrong, count (whole, extracted, project row) | 0 | 0 | 0 | 0 | 0 | met |
-| power, mW (whole, extracted) | ≤ 10 at tt | 8.24 | 7.17 | 6.94 | 9.37 | met |
-| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0188 | 0.0040 | 0.0094 | 0.0074 | met |
-| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0190 | 0.0038 | 0.0094 | 0.0110 | met |
+| power, mW (whole, extracted) | ≤ 10 at tt | 8.25 | 7.17 | 6.95 | 9.38 | met |
+| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0161 | 0.0072 | 0.0097 | 0.0064 | met |
+| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0161 | 0.0078 | 0.0097 | 0.0059 | met |
 | OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 69.1 | 67.6 | 62.1 | 64.8 | met |
 | OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 76.3 | 80.0 | 64.1 | 69.5 | met |
 | CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 88.1 | 85.7 | 83.6 | 89.9 | met |
 | CMFB2 phase margin, ° (stab) | ≥ 45 | 84.2 | 84.3 | 83.5 | 83.8 | met |
 | input-referred noise in band at 85 °C, µVrms (noise, extracted, estimate from .noise and kT/C) | ≤ 90 | 73.0 | 64.4 | 64.4 | 81.2 | met |
-| start-up of both OTA common modes, µs (startup, extracted) | ≤ 2 | 3.68 | 3.31 | 3.84 | 3.95 | missed |
-| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.60 | 1.41 | 0.86 | 0.36 | missed |
-| stage-2 transfer error, 20 mismatch samples, % (xfer, project row) | ≤ 0.5 | 0.24 to 3.17 | | | | missed |
+| both OTA common modes held within 20 mV of VCM after, µs (startup, extracted) | ≤ 2 | 3.15 | 3.30 | 3.30 | 3.50 | missed |
+| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.53 | 1.42 | 1.07 | 0.60 | missed |
+| stage-2 transfer error, 20 mismatch samples at ff, 85 °C, 1.62 V, % (xfer, project row) | ≤ 0.5 | | | | 0.42 to 5.38 | missed |
 | OTA1 open-loop gain, dB (gain, project row) | ≥ 66 | 72.3 | 69.4 | 72.3 | 73.3 | met |
 | OTA2 open-loop gain, dB (gain, project row) | ≥ 66 | 70.7 | 70.3 | 72.1 | 70.4 | met |
-| input switch HD3, full scale, dBc (bootlin, project row) | ≤ -80 | -106.8 | -106.6 | -111.8 | -96.8 | met |
-| smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.65 | 1.80 | 1.74 | 1.07 | met |
-| comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.04 | 4.78 | met |
+| input switch HD3, full scale, dBc (bootlin, project row) | ≤ -80 | -106.9 | -106.7 | -111.5 | -96.9 | met |
+| smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.25 | 1.74 | 1.80 | 0.84 | met |
+| comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.05 | 4.78 | met |
 
 The recombination logic's rows have no process corner; they were printed by
 the same run.
@@ -117,41 +118,42 @@ the same run.
 | setup slack, fast corner, ns (logic_flow) | ≥ 0 | 2.204 | met |
 | hold slack, fast corner, ns (logic_flow) | ≥ 0 | 0.115 | met |
 
-The bench's Y1 slip case fails 327 of its 514 outputs, as it must.
+The bench's Y1 slip case fails, as it must.
 
 The whole runs are noiseless transients of 4 + 128 periods of a -6 dBFS,
-781.25 kHz sine; power counts the supply and the four reference sources.
-The record's SNDR was 63.7 to 66.7 dB in the CI run of commit c2e0b53
-(integrator schematic, OTA2's P1 load on the fine-DAC tops), and is 56.6 to
-58.7 dB here. On 128 samples this estimate spreads over about 15 dB with the
-record's phase even for an ideal modulator, and the fine codes of a run move
-with ngspice's charge tolerance (design failures, 'Fine codes depend on the
+781.25 kHz sine; power counts the supply and the four reference sources. On
+128 samples the record's SNDR spreads over about 15 dB with the record's
+phase even for an ideal modulator, and the fine codes of a run move with
+ngspice's charge tolerance (design failures, 'Fine codes depend on the
 charge tolerance'), so the row shows only that the second stage cancels E1;
 the binding SNDR of 64 dB comes from the model. Its rows are the worst of
 five draws of comparator offsets at the specification's 15 mV and of the MIM
 units, over 32768 samples of a 362 kHz tone at -3 dBFS, and its error budget
-is in the datasheet. The model agrees with the transistors within 2 % at tt
-but not at ss_hot, where the replay reads the input about 1.5 ns after Cs
-holds it and its DAC reference differs from the whole circuit's (design
-failures, 'Replay of the whole run off by 0.57 mV a step'). The residue at
-ss_cold rose from 0.727 to 0.931 LSB when the extraction replaced the
-schematic, within its limit; its cause has not been analysed. Start-up misses on OTA2's CMFB, which
-holds W at VDD until about 2.5 µs after the ramp starts, while OTA1 now
-enters its window at 1.63 to 1.78 µs. The transfer misses on OTA2's gain at
-the W swing, and under mismatch on OTA2's offset, which the capacitors reset
-onto its summing node multiply about 9 times (design failures, 'Stage-2
-transfer short of its 0.5 %' and 'OTA2's offset multiplied by the fine-DAC top
-load'). Every row not met, and every part not built, stands in
-`signoff/pending`.
+is in the datasheet. The model steps stage 1 on the reference that its block
+run measured and takes the input at the instant Cs holds it, which the block
+run finds from six ramped transfers; the whole bench prints the replay's
+one-step error beside the agreement (design failures, 'Replay of the whole
+run off by 0.57 mV a step').
+
+Start-up misses on OTA2's common-mode loop, whose CMFB control moves 20 to
+25 mV a cycle against about 10 pF of CMFB gates; the bench holds both common
+modes to a 20 mV window to the end of a 3.5 µs run, with W and V1 loaded by
+the flash's input networks. A redesign of that loop met the row at every
+corner, but with the estimated wire loads of OTA2 and the residue integrator
+the stage-2 transfer slowed to 2.65 % at ss_hot and the model missed 64 dB
+there, so neither is in the netlist (design failures, 'Start-up slower than
+its window' and 'OTA2 too slow under its estimated loads'). The transfer
+misses on OTA2's gain at the W swing, and under mismatch on OTA2's offset,
+which the capacitors reset onto its summing node multiply about 9 times.
+Every row not met, and every part not built, stands in `signoff/pending`.
 
 The drawn integrator is 78,024 µm² with 9,350 fF of extracted wiring
 capacitance; its layout fault (a dropped via row under the body taps) is
 caught by LVS. The comparator fault (its preamplifier pair at minimum size)
-reads 35.8 to 36.3 mV of offset sigma and is caught by the comparator row.
-The model's fault (one segment too many in C1's zero part, so that C1/Cf is
-8.5) must fail the model's SNDR row, and the logic's fault (Y1 registered
-twice) must fail the logic bench; the CI run caught all three faults of the
-modulator's configuration.
+is caught by the comparator row. The model's fault (one segment too many in
+C1's zero part, so that C1/Cf is 8.5) must fail the model's SNDR row, and
+the logic's fault (Y1 registered twice) must fail the logic bench; the CI
+run caught all three faults of the modulator's configuration.
 
 ## 4. Use
 
@@ -197,38 +199,58 @@ curves from a sign-off run.
 
 ## 5. Run time
 
-The whole-modulator bench is the longest run. It integrates with Gear at a
-0.25 ns step limit, chosen against runs at half the step (design failures,
-'Coarse codes wrong in the whole modulator'), and starts with every latch
-decided, so 4 warm-up periods precede the 128-period record. Looser trtol,
-chgtol and abstol, and device bypass in the transient alone, were compared
-with it over 24 record periods on 2026-12-21, and each left a coarse latch
-hung or W off by more than 0.5 mV (design failures, 'Whole run too costly,
-and no looser setting holds'). The drawn integrator's extraction holds
-1,081 MOSFETs and 106 MIM units, one a drawn finger or unit; joined into 104
-instances, it kept a 28-period run at tt at 11.4 min against 10.9 min with
-the schematic. The whole bench is a command (`benches/whole_run.py`) that
-runs a short stage-1 block run of the same netlist beside the long run, for
-the model's replay; it is allowed 110 minutes, and the stability bench 60,
-because its operating point with the extraction once took 8 min of gmin
-stepping at ff_cold.
+The clean-clone CI run of commit 67875a6 (`/usr/bin/time -v bash .ci/run` on
+8 cores, empty HOME) took 26 min 19 s of wall time and 135 CPU-min (user
+8,028 s, system 96 s). A 2-core machine would need about 68 minutes for the
+same work, within CI's 120. The specification aims at 30 minutes, which the
+run meets on 8 cores but not on 2. The table below gives each bench's share
+as the sum of its runs' wall times in that run, read from the run folders.
+The runs went eight at a time, one ngspice thread each, so a wall time is
+close to the run's CPU time; the whole and model benches run two ngspice
+processes side by side and use up to twice their wall time in CPU.
 
-The model bench's block runs took 5.2 (ss_hot) to 7.9 (ff_cold) CPU-min a
-corner in the command runs of 2026-12-21, against the 5 CPU-min aimed at, and
-the model itself about half a minute; its planted fault reruns it at every
-corner. The recombination's flow took about 5 minutes of wall time on two
-cores, and its Icarus bench a few seconds.
+| bench | runs | minutes | aim, CPU-min |
+|---|---|---|---|
+| whole | 4 | 73.4 (16.5 to 19.8 a corner) | 110 |
+| model, and its planted fault | 4 + 4 | 10.4 + 4.2 | 24 |
+| comp, and its planted fault | 160 + 160 | 5.2 + 5.1 | 20 |
+| startup | 4 | 5.5 | 16 |
+| xfer (4 corners and 20 samples) | 24 | 6.3 | 12 |
+| integrator's own settle | 4 | 11.6 | 12 |
+| stab | 4 | 7.9 | 8 |
+| settle | 4 | 8.2 | 6 |
+| bootlin | 4 | 3.3 | 4 |
+| logic_flow, logic_bench, noise, gain, clocks | 14 | 2.3 | 8 |
 
-The clean-clone CI run of commit 0020c7f (`bash .ci/run` on 8 cores, empty
-HOME) took 86 min 57 s of wall time: 4,594 s on the modulator's rows, of
-which the four whole runs set most, and 590 s on its three planted faults;
-the
-run of commit 1636ffc, before the model and the logic, took 80 min 27 s and
-384 CPU-min, with whole runs of about 47 CPU-min (ss_hot) to 62 (ff_cold).
-This misses the specification's aim of 30 minutes, and the whole run misses
-its own aim of 30 CPU-min at the slowest corner; both stand in
-`signoff/pending`. On a 2-core machine the same CPU total would exceed CI's
-120-minute limit.
+The whole-modulator bench integrates with Gear at a 0.25 ns step limit,
+chosen against runs at half the step (design failures, 'Coarse codes wrong
+in the whole modulator'), and starts with every latch decided, so 4 warm-up
+periods precede the 128-period record. Looser trtol, chgtol and abstol, and
+device bypass in the transient alone, each left a coarse latch hung or W
+off by more than 0.5 mV (design failures, 'Whole run too costly, and no
+looser setting holds'). Its cost sits in device loading at the switching
+events, so the clock generator's delay chains became single RC ramps and
+the kit's multi-finger drivers one instance each; on the same machine and
+load this took the transient over 32 periods from 394 to 251 CPU-s at
+ss_hot and from 529 to 397 at ff_cold (design failures, 'Delay chains too
+costly in the whole run'). The drawn integrator's extraction holds 1,195
+MOSFETs and MIM units, one a drawn finger or unit; joined into 104
+instances, it runs as fast as the schematic. The whole bench is a command
+(`benches/whole_run.py`) that runs a short stage-1 block run of the same
+netlist beside the long run, for the model's replay. The stability bench
+lost its separate operating points, the comparator search alters W on its
+sources at a 0.5 ns step limit, and the integrator's own settle takes a
+0.5 µs settled reference; each moved its figure by less than its
+resolution. Each bench's minutes in the configurations are about three
+times its slowest run. The recombination's flow took about 2 minutes of
+wall time, and its Icarus bench a few seconds.
+
+The clean-clone CI runs of commits 0020c7f and f57301f took 87 minutes and
+484 CPU-min on the same kind of machine, when the whole runs took 47 to 63
+CPU-min each. Before the clock generator changed, the same netlist took 28 CPU-min at
+ss_hot and 32 at tt in signoff sim runs on 2026-12-22, with about six other
+simulations on the machine. `signoff/pending` keeps the whole run's time
+open until CI meets the 30-minute aim on two cores.
 
 ## 6. Documents
 
