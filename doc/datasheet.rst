@@ -306,4 +306,5 @@ OTA2 wire loads     estimated loads of OTA2 and the residue integrator not in
 ==================  ==========================================================
 
 The whole run takes 17 to 20 minutes a corner of wall time in the CI run,
-and the CI run 26 minutes on 8 cores and 135 CPU-min in all.
+and the CI run 26 minutes on 8 cores and 135 CPU-min in all, against the
+specification's aim of 30 minutes on the 2-core machines CI may have.

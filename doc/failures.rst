@@ -158,7 +158,10 @@ power-up. Every margin held (OTA2 74.9 to 80.0°, CMFB 71.2 to 79.3°). It is
 kept out because it was built and judged with the estimated wire loads of
 'OTA2 too slow under its estimated loads', and with those loads the model
 missed 64 dB at ss_hot; without them the model's stage-1 block run found no
-operating point at ss_cold. Tried and dropped on the way: a kick on OTA2's
+operating point at ss_cold. That deck starts OTA2's CMFB control at OTA1's
+bias reference (0.73 V), far from where the short gates rest, and in a
+scratch run without that initial condition the operating point converged,
+so the model decks need the control started at the replica's level. Tried and dropped on the way: a kick on OTA2's
 tail gate (the bias latched with IREF at 1.44 V), refresh capacitors twice
 the sense capacitors (P1 CMFB margin 57.9° at ss_cold), and sense and
 refresh capacitors of 110 and 165 fF (no better).
