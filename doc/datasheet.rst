@@ -196,7 +196,8 @@ temperature, which reads higher than the corner's own would.
 The model steps stage 1 on the reference that its block run measured, not
 on the nominal 0.8 V. Six of the stage-1 block run's transfers ramp their
 input through P1 at +-4 mV/ns, so the fit also finds how long before the
-P1E crossing of VDD/2 Cs holds the input (0.3 to 1.5 ns over the corners).
+P1E crossing of VDD/2 Cs holds the input (0.28 to 1.45 ns over the corners
+in the run of section 4).
 
 The model agrees with the transistors on the residue passed to the second
 stage: the whole bench replays the model's stage 1 on the circuit's own

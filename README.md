@@ -201,12 +201,12 @@ curves from a sign-off run.
 
 The clean-clone CI run of commit 67875a6 (`/usr/bin/time -v bash .ci/run` on
 8 cores, empty HOME) took 26 min 19 s of wall time and 135 CPU-min (user
-8,028 s, system 96 s). A second clean-clone run, of commit ca65c7f, which
-changes only documents, gave the same figures in 34 min 58 s and 180
-CPU-min, every bench about a third slower on the same machine. A 2-core
-machine would need about 68 to 90 minutes for the same work, within CI's
-120. The specification aims at 30 minutes, which the first run meets on 8
-cores and neither would on 2. The table below gives each bench's share
+8,028 s, system 96 s). Two more clean-clone runs, of commits ca65c7f and 70c4197,
+which change only documents, gave the same figures in 34 min 58 s and 180
+CPU-min, and in 29 min 56 s and 150 CPU-min, every bench up to a third
+slower on the same machine. A 2-core machine would need about 68 to 90
+minutes for the same work, within CI's 120. The specification aims at 30 minutes, which the first and third runs meet
+on 8 cores and none would on 2. The table below gives each bench's share
 as the sum of its runs' wall times in that run, read from the run folders.
 The runs went eight at a time, one ngspice thread each, so a wall time is
 close to the run's CPU time; the whole and model benches run two ngspice
