@@ -29,10 +29,10 @@ C1AP  a1p inp1 1
 C1AN  a1n inn1 1
 
 * OTA2 with its residue load
-XOTA2 vdd 0 inp2 inn2 outp2 outn2 vcm io2 vdd 0 0 vdd cm2 cm2 ota2
+XOTA2 vdd 0 inp2 inn2 outp2 outn2 vcm vcmi io2 vdd 0 0 vdd cm2 cm2 ota2
 CL2P  outp2 0 0.8p
 CL2N  outn2 0 0.8p
-B2CM  s2cm 0 v = 0.5 * (v(outp2) + v(outn2)) - 0.9 + v(io2)
+B2CM  s2cm 0 v = 0.5 * (v(outp2) + v(outn2)) - 0.9 + v(xota2.vcmr)
 R2CM  s2cm cm2 1e8 noisy=0
 B2FP  f2p 0 v = v(vcmi) + 0.5 * (v(outp2) - v(outn2))
 B2FN  f2n 0 v = v(vcmi) - 0.5 * (v(outp2) - v(outn2))
@@ -44,7 +44,7 @@ C2AP  a2p inp2 1
 C2AN  a2n inn2 1
 
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(inp1)=0.6 v(inn1)=0.6 v(cm1)=0.72
-.nodeset v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.6 v(inn2)=0.6 v(cm2)=0.72
+.nodeset v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.6 v(inn2)=0.6 v(cm2)=0.5
 
 .control
 set num_threads=1

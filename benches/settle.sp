@@ -58,11 +58,13 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14
 + flash
 
-* settled state; the CMFB control starts at the OTA's bias reference
+* settled state; the CMFB controls start at OTA1's bias reference and at
+* OTA2's refresh level
 .param cm_start = 0.75
+.param cm2_start = 0.5
 .ic v(v1p)=0.7 v(v1n)=1.1 v(wp)=0.9 v(wn)=0.9
 + v(xint.sump)=0.6 v(xint.sumn)=0.6 v(xres.sump)=0.6 v(xres.sumn)=0.6
-+ v(cm1)={cm_start} v(cm2)={cm_start}
++ v(cm1)={cm_start} v(cm2)={cm2_start}
 
 * KLU roughly halves the transient time of this netlist
 .option klu
@@ -72,6 +74,8 @@ set num_threads=1
 op
 let reference = v(io1)
 alterparam cm_start = $&reference
+let reference2 = v(xres.xota.vcmr)
+alterparam cm2_start = $&reference2
 reset
 save v(v1p) v(v1n) v(p2e) v(vdd_source)
 tran 0.05n 60n 0 0.2n

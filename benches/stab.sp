@@ -52,7 +52,7 @@ RF2Pa xresa.sumn fb2pa 1e11 noisy=0
 RF2Na xresa.sump fb2na 1e11 noisy=0
 B1CMa s1a 0 v = 0.5 * (v(v1pa) + v(v1na)) - 0.9 + v(io1a)
 R1CMa s1a cm1oa 1e8 noisy=0
-B2CMa s2a 0 v = 0.5 * (v(wpa) + v(wna)) - 0.9 + v(io2a)
+B2CMa s2a 0 v = 0.5 * (v(wpa) + v(wna)) - 0.9 + v(xresa.xota.vcmr)
 R2CMa s2a cm2oa 1e8 noisy=0
 
 XBIASb vdd 0 ibiasb io1b io2b vbnb bias
@@ -86,17 +86,17 @@ RF2Pb xresb.sumn fb2pb 1e11 noisy=0
 RF2Nb xresb.sump fb2nb 1e11 noisy=0
 B1CMb s1b 0 v = 0.5 * (v(v1pb) + v(v1nb)) - 0.9 + v(io1b)
 R1CMb s1b cm1ob 1e8 noisy=0
-B2CMb s2b 0 v = 0.5 * (v(wpb) + v(wnb)) - 0.9 + v(io2b)
+B2CMb s2b 0 v = 0.5 * (v(wpb) + v(wnb)) - 0.9 + v(xresb.xota.vcmr)
 R2CMb s2b cm2ob 1e8 noisy=0
 
 * guide the operating point to the working state; at ff_cold the static P2
 * point otherwise settles with the input pairs off and the outputs at VDD
 .nodeset v(v1pa)=0.9 v(v1na)=0.9 v(wpa)=0.9 v(wna)=0.9
 + v(xinta.sump)=0.6 v(xinta.sumn)=0.6 v(xresa.sump)=0.6 v(xresa.sumn)=0.6
-+ v(cm1oa)=0.72 v(cm2oa)=0.72 v(cm1ia)=0.72 v(cm2ia)=0.72
++ v(cm1oa)=0.72 v(cm2oa)=0.5 v(cm1ia)=0.72 v(cm2ia)=0.5
 .nodeset v(v1pb)=0.9 v(v1nb)=0.9 v(wpb)=0.9 v(wnb)=0.9
 + v(xintb.sump)=0.6 v(xintb.sumn)=0.6 v(xresb.sump)=0.6 v(xresb.sumn)=0.6
-+ v(cm1ob)=0.72 v(cm2ob)=0.72 v(cm1ib)=0.72 v(cm2ib)=0.72
++ v(cm1ob)=0.72 v(cm2ob)=0.5 v(cm1ib)=0.72 v(cm2ib)=0.5
 
 * copy a: voltage injection
 VD1Pa fb1pa v1pa dc 0 ac 1

@@ -68,13 +68,15 @@ CLf13 f13 0 5f
 CLf14 f14 0 5f
 CLp1d p1d 0 5f
 
-* Settled state. The CMFB control holds its level on capacitors, so the
-* operating point leaves it undefined; it starts at the OTA's bias reference,
-* where the loop rests with the outputs at VCM.
+* Settled state. Each CMFB control holds its level on capacitors, so the
+* operating point leaves it undefined; it starts where the loop rests with
+* the outputs at VCM: OTA1's at its bias reference, OTA2's at its refresh
+* level.
 .param cm_start = 0.75
+.param cm2_start = 0.5
 .ic v(xdut.v1p)=0.9 v(xdut.v1n)=0.9 v(xdut.wp)=0.9 v(xdut.wn)=0.9
 + v(xdut.xint.sump)=0.6 v(xdut.xint.sumn)=0.6 v(xdut.xres.sump)=0.6 v(xdut.xres.sumn)=0.6
-+ v(xdut.cm1)={cm_start} v(xdut.cm2)={cm_start}
++ v(xdut.cm1)={cm_start} v(xdut.cm2)={cm2_start}
 
 * Every latch starts decided, at Y1 0, C 2 and F 8. The operating point leaves
 * them metastable, and the transient would resolve them differently with each
@@ -101,6 +103,8 @@ set filetype=binary
 op
 let reference = v(xdut.io1)
 alterparam cm_start = $&reference
+let reference2 = v(xdut.xres.xota.vcmr)
+alterparam cm2_start = $&reference2
 reset
 save v(vdd) v(vdd_source) v(vrefp_source) v(vrefn_source) v(vcm_source) v(vcmi_source)
 save i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) i(vvcmi)

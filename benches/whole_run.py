@@ -34,7 +34,8 @@ def main():
     try:
         gains, _ = model_blocks.measure_gains(folder, header, netlist)
         with ThreadPoolExecutor(max_workers=1) as pool:
-            short = pool.submit(model_blocks.measure_stage1, folder, header, netlist, gains["io1_v"])
+            short = pool.submit(model_blocks.measure_stage1, folder, header, netlist, gains["io1_v"],
+                                gains["cmr2_v"])
             model_blocks.run_deck(folder, "whole", deck(header, netlist))
             stage1, _ = short.result()
     except model_blocks.BenchError as problem:

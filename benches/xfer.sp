@@ -61,7 +61,7 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14
 + flash
 
-* W at zero; the CMFB control starts at the OTA's bias reference
+* W at zero; the CMFB control starts at OTA2's refresh level
 .param cm_start = 0.75
 .ic v(wp)=0.9 v(wn)=0.9 v(xres.sump)=0.6 v(xres.sumn)=0.6 v(cm2)={cm_start}
 
@@ -71,7 +71,7 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 .control
 set num_threads=1
 op
-let reference = v(io2)
+let reference = v(xres.xota.vcmr)
 alterparam cm_start = $&reference
 reset
 * A 0.5 ns step limit in place of 0.2 ns takes 40 % of the time points off

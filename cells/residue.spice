@@ -180,11 +180,16 @@ XCFP2 SUMN FBP VSS residue_mim8
 XCFN1 SUMP FBN VSS residue_mim8
 XCFN2 SUMP FBN VSS residue_mim8
 
-* estimate: summing-node and top-plate wiring
-CWSP SUMP VSS 5f
-CWSN SUMN VSS 5f
-CWTP T1P VSS 10f
-CWTN T1N VSS 10f
+* Estimates scaled from the drawn OTA1's extraction, whose summing nodes carry
+* about 230 fF and its C1 top plates 125 to 200 fF: the summing nodes with
+* OTA2's input gates' wiring, C1's top-plate strap, and the fine DAC's tops.
+* The coupling between the two summing nodes is folded into the grounded part.
+CWSP SUMP VSS 230f
+CWSN SUMN VSS 230f
+CWTP T1P VSS 200f
+CWTN T1N VSS 200f
+CWFP TFP VSS 25f
+CWFN TFN VSS 25f
 * estimate: OTA2 output wiring, moved here from the OTA cell
 CWWP WP VSS 20f
 CWWN WN VSS 20f
@@ -192,5 +197,5 @@ CWWN WN VSS 20f
 CWLBP WLP VSS 68f
 CWLBN WLN VSS 68f
 
-XOTA VDD VSS SUMP SUMN WP WN VCM IREF P1 P1B P2 P2B CMO CMI ota2
+XOTA VDD VSS SUMP SUMN WP WN VCM VCMI IREF P1 P1B P2 P2B CMO CMI ota2
 .ends residue

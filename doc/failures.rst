@@ -97,8 +97,8 @@ A smaller output load and the 200 µA branches raised the in-band noise to
 input pair, l=2 top sources and a 1 pF load brought it to 89.4 µV at ff_cold, and the
 1.5 pF load of 4.7 to 81.8 µV.
 
-1.14 Start-up slower than its window (open)
---------------------------------------------
+1.14 Start-up slower than its window
+-----------------------------------
 At ss_cold the cascode-bias follower could not lift VBNC while IREF charged
 10 to 20 pF of bottom-source gates, and both common modes needed 3.70 µs. A
 low-Vt follower gave 2.95 µs, and equal refresh capacitors 2.92 µs. A start-up
@@ -143,28 +143,50 @@ prints the time after which every sample stays within 20 mV to the end of a
 3.5 µs run, or the run's length where none does. On the committed OTA2 it
 reads 3.15 to 3.50 µs, and at ff_cold W's common mode ends 20.9 mV off.
 
-A redesign of OTA2's common-mode loop met the row at every corner (1.65 to
-1.85 µs, signoff sim runs of 2026-12-22). Its CMFB sources were 2 x 48
-fingers of w = 4, l = 0.5, so the control carried about 1.2 pF instead of
-10 pF and a refresh moved it by a tenth of its error. Short gates do not
-track IREF over the corners, so a 1/40 copy of the main branch set a new
-refresh voltage, which held the outputs within 1.1 mV of VCM at rest. The
-switches on the refresh capacitors' outer plates, which pass VCM and W,
-were regular-Vt at 0.42 µm and nearly off at ss_cold, so each refresh kept
-30 % of the P1 voltage and, with W apart, left W's common mode 20 mV low;
-they became low-Vt 6 µm transmission gates. Two NMOS in series, gated by
-OUTP and OUTN, lifted the control while both outputs sat high after
-power-up. Every margin held (OTA2 74.9 to 80.0°, CMFB 71.2 to 79.3°). It is
-kept out because it was built and judged with the estimated wire loads of
-'OTA2 too slow under its estimated loads', and with those loads the model
-missed 64 dB at ss_hot; without them the model's stage-1 block run found no
-operating point at ss_cold. That deck starts OTA2's CMFB control at OTA1's
-bias reference (0.73 V), far from where the short gates rest, and in a
-scratch run without that initial condition the operating point converged,
-so the model decks need the control started at the replica's level. Tried and dropped on the way: a kick on OTA2's
-tail gate (the bias latched with IREF at 1.44 V), refresh capacitors twice
-the sense capacitors (P1 CMFB margin 57.9° at ss_cold), and sense and
-refresh capacitors of 110 and 165 fF (no better).
+A first redesign of OTA2's common-mode loop met the row at every corner
+(1.65 to 1.85 µs, signoff sim runs of 2026-12-22) but was kept out, because
+it was judged with the estimated wire loads of 'OTA2 too slow under its
+estimated loads' and with the OTA of that time the model then missed 64 dB
+at ss_hot; its work was lost with its session and was built again as
+follows.
+
+- The CMFB sources are 2 x 48 fingers of w = 4, l = 0.5, so the control
+  carries about 1.2 pF instead of 10 pF and a 55 fF refresh moves it by a
+  tenth of its error. Short gates do not track IREF over the corners, so a
+  1/40 copy of one half of the amplifier, its CMFB source closed as a diode
+  through the NMOS cascode, gives the refresh level VCMR.
+- The copy's input devices first sat on INP and INN. At power-up the
+  summing nodes rose, the copy lost its input current, VCMR fell to ground
+  at every refresh and the common mode swung between the rails for 0.8 µs.
+  They sit on VCMI, through a new port.
+- With 1 µm NMOS on the refresh capacitors' inner plates, W's common mode
+  rested 33 mV above VCM at ff_cold with the control 1 mV from VCMR: the
+  charge a switch leaves on a floating plate each cycle moves the rest by
+  q / 2 Cr. Minimum low-Vt gates, each with a PMOS for the opposite charge,
+  leave 14 to 15 mV there; outer switches of 2 µm in place of 6 µm, a PMOS
+  of equal area to the NMOS, and refresh capacitors of 110 and 165 fF
+  (23 and 43 mV off at ss_cold) did no better.
+- A power-up preset, two NMOS in series gated by OUTP and OUTN, lifting the
+  control from VDD while both outputs sat high, gained 50 ns at ss_cold. The
+  same pair joining the control to VCMR gained 200 ns, but against the ideal
+  1e8-ohm common-mode loop of the gain and stability benches it made a
+  second operating point with W at VDD (ff_cold) and no CMFB crossing. A
+  1 pF hold capacitor on VCMR lost 100 ns, and an NMOS clamping the
+  control to VCMR less a threshold gained nothing. None is kept.
+- At ss_cold OTA2's bias did not start until IREF reached about 0.7 V,
+  1.2 µs into the run, and the cascode bias VBNC, which holds the l = 2
+  NMOS cascodes' 4 pF of gates, then took until 2.35 µs with the common
+  modes outside the window. Doubling VBNC's branch to 20 µA brings the row
+  to 1.80, 1.90, 2.00 and 1.80 µs at tt, ss_hot, ss_cold and ff_cold
+  (signoff sim runs of 2026-12-22), every margin kept.
+
+Tried and dropped on the way before: a kick on OTA2's tail gate (the bias
+latched with IREF at 1.44 V), refresh capacitors twice the sense capacitors
+(P1 CMFB margin 57.9° at ss_cold), and sense and refresh capacitors of 110
+and 165 fF (no better). The model decks start OTA2's CMFB control at VCMR
+as the gain bench reads it, and its stage-2 block run carries a 1 Tohm
+shunt on every node, without which it stopped at ff_cold with a time step
+too small.
 
 1.15 OTA2 slower at twice OTA1's size
 -------------------------------------
@@ -184,6 +206,9 @@ four times wider 1.21 %. The loads added for the P1 margins (see 4.7) gave
 0.63 % at tt, 1.51 % at ss_hot, 0.89 % at ss_cold and 0.38 % at ff_cold, and
 with OTA2's P1 load moved onto W (see 1.18) it reads 0.60, 1.41, 0.86 and
 0.36 %. More gain at the swing, or a larger feedback factor in P2, is needed.
+With the estimated wire and plate loads and the OTA2 sized for them ('OTA2
+too slow under its estimated loads') it reads 0.60, 1.35, 1.44 and 0.74 %
+(signoff sim runs of 2026-12-22).
 
 1.17 OTA1 gain falls at large swing
 -----------------------------------
@@ -229,8 +254,8 @@ tt. Every multiplied device of OTA2, and every joined instance of the drawn
 integrator's extraction, now repeats m as mult. OTA1's schematic is judged
 by LVS against its layout and has no mismatch bench, so it keeps m alone.
 
-1.20 OTA2 too slow under its estimated loads (open)
----------------------------------------------------
+1.20 OTA2 too slow under its estimated loads
+--------------------------------------------
 OTA2 and the residue integrator carried no wire loads. Scaled from the drawn
 OTA1's extraction (folding nodes 500 fF, outputs 330 fF, tail 655 fF, the
 summing nodes 230 fF and C1's top plates 125 to 200 fF), they lower OTA2's
@@ -244,7 +269,21 @@ to 63.3 dB. A 2 mA tail gave 2.04 % (ss_hot) and 1.90 % (ss_cold) and
 (3.21 and 2.59 %), because the input pair's gates are already most of the
 summing node. A floating 40 fF between the two summing nodes stopped the
 stage-2 block run at ss_hot with a time step too small, and was taken to
-ground. The loads wait for an OTA2 that is fast enough under them.
+ground.
+
+The loads are now in the netlist, with an OTA2 sized for them: the tail is
+2 mA at l = 0.5 (half the gate and drain area of l = 1 per finger), the input
+pair 64 fingers at 1 mA a side, the fixed bottom sources 930 µA, and the
+NMOS cascodes l = 2 with 28 fingers for the gain at the W swing (with l = 1,
+1.6 mA and the loads the transfer read 2.65 % at ss_hot; l = 3 cost the P1
+margin at ss_cold). Bottom sources of l = 1 (3.8 %) and top sources of
+300 µA did worse. With the common-mode loop of 'Start-up slower than its
+window', the signoff sim runs of 2026-12-22 read a transfer of 0.60, 1.35,
+1.44 and 0.74 % at tt, ss_hot, ss_cold and ff_cold, a model SNDR of 65.39,
+64.93, 64.34 and 65.06 dB, and a whole-run residue of 0.53, 0.63, 0.96 and
+0.54 LSB, with OTA2's margins 66.9 to 71.8°. The residue row is met at
+ss_cold with 4 % to spare, short of the 0.8 LSB the review asked as a design
+target, and power at tt rose from 8.25 to 9.65 mW against 10 mW.
 
 2. Clock generator, DAC logic and bootstrap
 ===========================================

@@ -33,10 +33,10 @@ C1AP  a1p inp1 1
 C1AN  a1n inn1 1
 
 * OTA2 with its residue load
-XOTA2 vdd 0 inp2 inn2 outp2 outn2 vcm io2 vdd 0 0 vdd cm2 cm2 ota2
+XOTA2 vdd 0 inp2 inn2 outp2 outn2 vcm vcmi io2 vdd 0 0 vdd cm2 cm2 ota2
 CL2P  outp2 0 0.8p
 CL2N  outn2 0 0.8p
-B2CM  s2cm 0 v = 0.5 * (v(outp2) + v(outn2)) - 0.9 + v(io2)
+B2CM  s2cm 0 v = 0.5 * (v(outp2) + v(outn2)) - 0.9 + v(xota2.vcmr)
 R2CM  s2cm cm2 1e8 noisy=0
 B2FP  f2p 0 v = v(vcmi) + 0.5 * (v(outp2) - v(outn2))
 B2FN  f2n 0 v = v(vcmi) - 0.5 * (v(outp2) - v(outn2))
@@ -48,21 +48,24 @@ C2AP  a2p inp2 1
 C2AN  a2n inn2 1
 
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(inp1)=0.6 v(inn1)=0.6 v(cm1)=0.72
-.nodeset v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.6 v(inn2)=0.6 v(cm2)=0.72
+.nodeset v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.6 v(inn2)=0.6 v(cm2)=0.5
 
 .control
 set num_threads=1
-save v(outp1) v(outn1) v(inp1) v(inn1) v(outp2) v(outn2) v(inp2) v(inn2) v(io1) v(io2)
+save v(outp1) v(outn1) v(inp1) v(inn1) v(outp2) v(outn2) v(inp2) v(inn2) v(io1) v(io2) v(xota2.vcmr)
 op
 let ota1_cm_v = 0.5 * (v(outp1) + v(outn1))
 let ota2_cm_v = 0.5 * (v(outp2) + v(outn2))
 echo "ota1_cm_v = $&ota1_cm_v"
 echo "ota2_cm_v = $&ota2_cm_v"
-* bias references, where the transfer benches start their CMFB controls
+* bias references, and OTA2's refresh level, where the transfer benches
+* start their CMFB controls
 let io1_v = v(io1)
 let io2_v = v(io2)
+let cmr2_v = v(xota2.vcmr)
 echo "io1_v = $&io1_v"
 echo "io2_v = $&io2_v"
+echo "cmr2_v = $&cmr2_v"
 ac dec 10 1 100k
 let a1 = db((v(outp1) - v(outn1)) / (v(inp1) - v(inn1)))
 let a2 = db((v(outp2) - v(outn2)) / (v(inp2) - v(inn2)))

@@ -89,13 +89,15 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 + fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14
 + flash_part
 
-* V1 starts at -0.4 V and W at zero, the CMFB controls at the OTAs' bias
-* reference, as the gain bench finds it. With V1 at zero or +50 mV every
-* stepping method of the operating point failed at ff_cold.
+* V1 starts at -0.4 V and W at zero, OTA1's CMFB control at its bias
+* reference and OTA2's at its refresh level, as the gain bench finds them.
+* With V1 at zero or +50 mV every stepping method of the operating point
+* failed at ff_cold.
 .param cm_start = @CM_START@
+.param cm2_start = @CM2_START@
 .ic v(v1p)=0.7 v(v1n)=1.1 v(wp)=0.9 v(wn)=0.9
 + v(xint.sump)=0.6 v(xint.sumn)=0.6 v(xres.sump)=0.6 v(xres.sumn)=0.6
-+ v(cm1)={cm_start} v(cm2)={cm_start}
++ v(cm1)={cm_start} v(cm2)={cm2_start}
 
 * The extracted integrator's operating point needs more than the default 100
 * DC iterations, as in the noise bench

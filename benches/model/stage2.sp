@@ -69,12 +69,16 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 + qfb0 qfb1 qfb2 qfb3 qfb4 qfb5 qfb6 qfb7 qfb8 qfb9 qfb10 qfb11 qfb12 qfb13 qfb14
 + flash_part
 
-* W starts at zero, the CMFB control at the OTA's bias reference, as the gain
+* W starts at zero, the CMFB control at OTA2's refresh level, as the gain
 * bench finds it
 .param cm_start = @CM_START@
 .ic v(wp)=0.9 v(wn)=0.9 v(xres.sump)=0.6 v(xres.sumn)=0.6 v(cm2)={cm_start}
 
-.option klu
+* A 1 Tohm shunt on every node gives the CMFB control, which P2 leaves on
+* capacitors alone, a DC path: at ff_cold the transient stopped at 4.3 ns
+* with a time step too small without it. It draws under a picoampere, which
+* moves OTA2's common mode by under a microvolt.
+.option klu rshunt=1e12
 
 .control
 set num_threads=1
