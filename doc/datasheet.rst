@@ -30,7 +30,8 @@ Every figure in this datasheet is marked model, schematic or extraction:
 - extraction: a transistor-level simulation in which the first integrator
   is Magic's extraction of its layout with parallel fingers joined, and the
   other blocks are schematics with junction areas and estimated wire loads
-  (none yet on OTA2 and the residue integrator, see section 9);
+  (those of OTA2 and the residue integrator scaled from the drawn OTA1's
+  extraction);
 - schematic: a transistor-level simulation of schematics only;
 - model: the Python model of the difference equations, whose parameters come
   from block runs of the extracted integrator and the schematic residue
@@ -85,7 +86,7 @@ estimate spreads over about 15 dB with the record's phase even for an ideal
 modulator, so that row only shows that the second stage cancels E1.
 
 The tables below were written by doc/tables.py from the sign-off run folder
-of the clean-clone CI run of commit 67875a6 on 2026-12-22, whose run of the
+of the clean-clone CI run of commit 52b4a72 on 2026-12-22, whose run of the
 modulator's configuration ended SIGNOFF OPEN with only rows of the pending
 list failing. The source column marks each row model, schematic or
 extraction (RTL for the logic's bench). The transfer_mismatch row's 20
@@ -108,41 +109,42 @@ is not resolved and can read negative; the table in section 4 gives both.
 Stage 1's pole and output cubic share one line, because the block fit
 entangles them.
 
-In the run of section 4 the total is 202 uV at tt and 210 to 221 uV at the
+In the run of section 4 the total is 203 uV at tt and 211 to 224 uV at the
 other corners, against the 250 uV that 64 dB allows at -3 dBFS. The
 quantization error of the ideal model is 173 uV, comparator offsets drawn at
 the specification's 15 mV add 92 uV, and thermal noise adds 69 to 93 uV
 (ff_cold's noise is taken at 85 C, see section 6). The stage-2 short
-transfer reads 82 uV at ss_cold, and every other line is below 50 uV, most
-of them within their resolution.
+transfer reads 95 uV at ss_cold and 65 uV at ss_hot, and every other line
+is below 50 uV, most of them within their resolution.
 
 The specification asks two questions of the slow corners, which the model
 bench answers from its own block runs.
 
 E1 leaks when the analog gain of the second stage misses the alpha and beta
 of the recombination. At ss_hot and ss_cold the stage-2 block run fits
-OTA2's share of the transfer to 0.992 and 0.977 and the fine step's weight
-to 0.992 and 0.985, and each 6.25 fF unit is drawn from the kit's MIM
+OTA2's share of the transfer to 0.983 and 0.948 and the fine step's weight
+to 0.987 and 0.975, and each 6.25 fF unit is drawn from the kit's MIM
 mismatch (0.27 % a unit). With stage 1's gain, DAC error and reference, the
-leak line reads 30.3 uV at ss_hot and 47.7 uV at ss_cold, within the
+leak line reads 38.8 uV at ss_hot and 30.5 uV at ss_cold, within the
 budget's resolution. Because the fine step and the transfer share Cf, an error of Cf
 alone scales both and leaks little; an error of C1 against Cf does not. The
 model's tests show the scale: the two-step gain 7 % off reads 62.0 and
 62.3 dB, and the planted fault with one C1 segment too many (C1/Cf of 8.5)
-leaks 928 uV and reads 52.1 dB at ss_hot.
+leaks 930 uV and reads 52.0 dB at ss_hot.
 
 A slow residue amplifier shortens each transfer, more for larger steps, and
-so moves fine codes. The block run's fit gives a transfer 1.35 % short at
-ss_hot and 2.59 % short at ss_cold for a 0.4 V step (0.49 % at tt and
-0.44 % at ff_cold). Against a transfer that is exact from the same W and
-fine step, this moves 3.5 % of the fine codes at ss_hot and 7.3 % at
-ss_cold, each by one code, and its budget line reads 48.5 and 81.6 uV.
+so moves fine codes. The block run's fit gives a transfer 2.18 % short at
+ss_hot and 3.80 % short at ss_cold for a 0.4 V step (0.55 % at tt and
+0.58 % at ff_cold), under OTA2's estimated wire and plate loads. Against a
+transfer that is exact from the same W and fine step, this moves 5.1 % of
+the fine codes at ss_hot and 11.5 % at ss_cold, each by one code, and its
+budget line reads 65.3 and 94.9 uV.
 Because the fine error is fed back, a moved code is corrected in the next
 sample, and the error is first-order shaped.
 
 With 50 mV on one Q1 threshold and one coarse threshold, beyond the
 43.75 mV that the fine range absorbs, and no other comparator offset, the
-largest fine error is 0.74 to 1.02 LSB at -6 dBFS and 0.91 to 1.87 LSB at
+largest fine error is 0.79 to 1.21 LSB at -6 dBFS and 1.15 to 2.48 LSB at
 0 dBFS over the four corners; with 40 mV the model's test holds it at
 0.5 LSB.
 
@@ -196,7 +198,7 @@ temperature, which reads higher than the corner's own would.
 The model steps stage 1 on the reference that its block run measured, not
 on the nominal 0.8 V. Six of the stage-1 block run's transfers ramp their
 input through P1 at +-4 mV/ns, so the fit also finds how long before the
-P1E crossing of VDD/2 Cs holds the input (0.28 to 1.45 ns over the corners
+P1E crossing of VDD/2 Cs holds the input (0.29 to 1.45 ns over the corners
 in the run of section 4).
 
 The model agrees with the transistors on the residue passed to the second
@@ -299,13 +301,15 @@ specification that are not done.
 ==================  ==========================================================
 item                state
 ==================  ==========================================================
-startup             3.15 to 3.50 us against 2 us, on OTA2's common-mode loop
-transfer            stage-2 transfer 0.53 to 1.42 % against 0.5 %
-transfer_mismatch   0.42 to 5.38 % over 20 mismatch samples against 0.5 %
-OTA2 wire loads     estimated loads of OTA2 and the residue integrator not in
-                    the netlist; with them the model misses 64 dB at ss_hot
+transfer            stage-2 transfer 0.60 to 1.44 % against 0.5 %
+transfer_mismatch   0.20 to 6.45 % over 20 mismatch samples against 0.5 %
+whole run time      CI takes 34 minutes on 8 cores and 169 CPU-min in all
+startup_crossings   outside CI, start-up reads 3.50 us at the crossings
+                    ss_cold_nom and ss_rc_low, on OTA1's common mode
+                    (Amants corner crossings, 'Misses')
 ==================  ==========================================================
 
-The whole run takes 17 to 20 minutes a corner of wall time in the CI run,
-and the CI run 26 minutes on 8 cores and 135 CPU-min in all, against the
-specification's aim of 30 minutes on the 2-core machines CI may have.
+The whole run takes 22 to 27 minutes a corner of wall time in the CI run,
+and the CI run 34 minutes on 8 cores and 169 CPU-min in all, about 84
+minutes on the 2-core machines CI may have, against the specification's aim
+of 30 minutes.

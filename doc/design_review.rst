@@ -79,8 +79,8 @@ one is an error in the plan's text or budget.
      - serious
      - The model replays the circuit's codes and input and compares u sample
        by sample.
-     - Model agreement row of the whole bench (0.44 to 0.95 % over the
-       corners in the clean-clone CI run of commit 67875a6; see G1 and G2),
+     - Model agreement row of the whole bench (0.41 to 0.97 % over the
+       corners in the clean-clone CI run of commit 52b4a72; see G1 and G2),
        and a replay test with a known 5 % gain error in
        ``tests/test_model.py``.
    * - R7
@@ -307,10 +307,10 @@ V1, input and Y1. Figures in the last column are from the runs they name.
        prints ``replay_step_uv`` beside ``agree_pct``.
      - ``tests/test_blockfit.py`` (the delay of a synthetic run comes back,
        both signs) and ``tests/test_whole_post.py`` (the input read a period
-       early and late); ``model_agreement`` row at every corner: 0.44, 0.95,
-       0.54 and 0.46 % at tt, ss_hot, ss_cold and ff_cold in the clean-clone
-       CI run of commit 67875a6, with one-step errors of 29, 83, 121 and
-       73 µV against block fits of 21, 78, 111 and 15 µV.
+       early and late); ``model_agreement`` row at every corner: 0.41, 0.97,
+       0.59 and 0.50 % at tt, ss_hot, ss_cold and ff_cold in the clean-clone
+       CI run of commit 52b4a72, with one-step errors of 28, 81, 137 and
+       76 µV against block fits of 19, 74, 114 and 15 µV.
    * - G3
      - The start-up figure was the last entry into the window and never
        checked that the common mode stayed inside; W was loaded by a fixed
@@ -321,8 +321,10 @@ V1, input and Y1. Figures in the last column are from the runs they name.
        20 mV to the end of a 3.5 µs run, or the run's length where none
        does. W and V1 carry the 20 comparator input networks on their own
        phases.
-     - ``startup`` row: 3.15 to 3.50 µs on the committed OTA2, missed and
-       pending (G6).
+     - ``startup`` row: 3.15 to 3.50 µs on the OTA2 of commit 67875a6;
+       1.80, 1.90, 2.00 and 1.80 µs at tt, ss_hot, ss_cold
+       and ff_cold, met, on the OTA2 of G6 in the clean-clone CI run of commit
+       52b4a72.
    * - G4
      - The stability bench measured four loops under the same names, so a
        failed measurement kept another loop's crossover.
@@ -337,28 +339,34 @@ V1, input and Y1. Figures in the last column are from the runs they name.
    * - G5
      - OTA2 and the residue integrator carried no wire loads.
      - serious
-     - Loads scaled from OTA1's extraction were drawn up and simulated; they
-       raise the ss_hot transfer error from 1.41 to 2.65 % and drop the
-       model's SNDR at ss_hot to 63.3 dB, so they wait for a faster OTA2.
-     - Not met: ``ota2_wire_loads`` in ``signoff/pending``; design
-       failures, 'OTA2 too slow under its estimated loads'.
+     - Loads scaled from OTA1's extraction (folding nodes, outputs, tail,
+       summing nodes, C1's and the fine DAC's top plates) are in OTA2 and
+       the residue integrator, marked as estimates, and OTA2 is sized for
+       them: a 2 mA tail at l = 0.5, 64 input fingers, l = 2 NMOS cascodes.
+     - Every row that holds OTA2 in the clean-clone CI run of commit
+       52b4a72: OTA2's margin 66.9 to 71.8°, CMFB2's 62.0 to
+       68.9°, the model's SNDR 64.31 to 65.49 dB, the residue 0.53 to
+       0.96 LSB, start-up 1.80 to 2.00 µs, power 9.65 mW at tt; the transfer stays pending (design failures,
+       'OTA2 too slow under its estimated loads').
    * - G6
      - OTA2's CMFB gates are 190 times its refresh capacitors, so its
        common mode starts slowly and ripples.
      - serious
-     - A redesign (short CMFB gates, a replica refresh reference, wide
-       low-Vt refresh switches and a power-up preset) met the start-up row
-       at every corner with every margin kept, but only under the loads of
-       G5, where the model misses; it is recorded and kept out.
-     - Not met: ``startup`` in ``signoff/pending``; design failures,
-       'Start-up slower than its window'.
+     - CMFB sources of l = 0.5 hold the control to about 1.2 pF; a 1/40
+       copy of the amplifier on VCMI gives their refresh level; the
+       refresh capacitors' outer plates pass through 6 µm low-Vt
+       transmission gates and their inner plates through minimum
+       complementary switches; the cascode bias runs at 20 µA.
+     - ``startup`` row (G3) and the CMFB2 margin row in the clean-clone CI
+       run of commit 52b4a72; design failures, 'Start-up slower than its
+       window'.
    * - G7
      - The transfer mismatch row ran at tt with a reason that is not true.
      - minor
      - The row runs its 20 samples with fast devices at 85 °C and 1.62 V,
        where OTA2's offset spreads most, and states that cause.
-     - ``transfer_mismatch`` row (0.42 to 5.38 % there, signoff sim of
-       2026-12-22), pending with ``transfer``.
+     - ``transfer_mismatch`` row (0.20 to 6.45 % there in the clean-clone
+       CI run of commit 52b4a72), pending with ``transfer``.
    * - G8
      - The CI run took 87 min and 484 CPU-min on 8 cores, which a 2-core
        machine cannot carry in 120 min.
@@ -371,8 +379,10 @@ V1, input and Y1. Figures in the last column are from the runs they name.
        settle takes a shorter settled reference. Every bench's minutes are
        set from measured runs.
      - Clean-clone CI run of commit 67875a6: 26 min 19 s and 135 CPU-min on
-       8 cores, with each bench's share, in the README. The whole run's
-       time stays open until CI meets 30 minutes on two cores.
+       8 cores; of commit 52b4a72, with OTA2's loads and new common-mode
+       loop, 33 min 31 s and 168.5 CPU-min, with each bench's share, in the
+       README. The whole run's time stays open until CI meets 30 minutes on
+       two cores.
    * - G9
      - The finger merge joined fingers across subcircuits and dropped
        parameters it did not key on.

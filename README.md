@@ -61,10 +61,12 @@ The top cell `amants` has the following ports.
 
 ## 3. Results
 
-The figures below come from the run of `bash .ci/run` on commit 67875a6 in a
+The figures below come from the run of `bash .ci/run` on commit 52b4a72 in a
 clean clone with an empty HOME, whose `signoff run signoff/amants.toml` ended
 `SIGNOFF OPEN` (every failing row is in `signoff/pending`) and whose `signoff
-run signoff/integrator.toml` ended `SIGNOFF PASS`. The datasheet
+run signoff/integrator.toml` ended `SIGNOFF PASS`. No `../shared` lay
+beside that clone, so its lock check was not applicable; `signoff lock` in
+the working tree of the same commit printed `LOCK PASS`. The datasheet
 (`doc/datasheet.rst`) gives every row of that run with its source, the error
 budget and the model's parameters at each corner. In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
@@ -72,8 +74,8 @@ Magic with its parallel fingers joined; those rows are marked extracted. The
 model's rows come from the Python model, parameterised at each corner by
 block runs of the extracted integrator and the schematic residue integrator. The
 other blocks are schematics on transistors with junction areas and estimated
-wire and plate loads, except OTA2 and the residue integrator, whose estimated
-loads are not in the netlist yet (see below). The gain bench simulates OTA1's
+wire and plate loads; those of OTA2 and the residue integrator are scaled
+from the drawn OTA1's extraction. The gain bench simulates OTA1's
 and OTA2's schematics, and the transfer bench holds no integrator. The
 corners are tt (27 °C, 1.8 V), ss_hot (85 °C, 1.62 V), ss_cold (-40 °C,
 1.62 V) and ff_cold (-40 °C, 1.98 V); the noise row is taken at 85 °C at
@@ -82,25 +84,25 @@ whose power row is judged at tt alone.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.44 | 64.86 | 64.82 | 65.08 | met |
-| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 68.87 | 68.19 | 68.70 | 68.96 | met |
-| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.44 | 0.95 | 0.54 | 0.46 | met |
-| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 56.3 | 60.8 | 55.3 | 58.4 | met |
-| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.556 | 0.550 | 0.864 | 0.545 | met |
+| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.49 | 65.11 | 64.31 | 65.06 | met |
+| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 68.84 | 68.15 | 67.94 | 68.67 | met |
+| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.41 | 0.97 | 0.59 | 0.50 | met |
+| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 64.6 | 56.3 | 57.8 | 52.7 | met |
+| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.529 | 0.628 | 0.961 | 0.543 | met |
 | Q1 and coarse decisions over 30 mV wrong, count (whole, extracted, project row) | 0 | 0 | 0 | 0 | 0 | met |
-| power, mW (whole, extracted) | ≤ 10 at tt | 8.25 | 7.17 | 6.95 | 9.38 | met |
-| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0161 | 0.0072 | 0.0097 | 0.0064 | met |
-| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0161 | 0.0078 | 0.0097 | 0.0059 | met |
-| OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 69.1 | 67.6 | 62.1 | 64.8 | met |
-| OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 76.3 | 80.0 | 64.1 | 69.5 | met |
-| CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 88.1 | 85.7 | 83.6 | 89.9 | met |
-| CMFB2 phase margin, ° (stab) | ≥ 45 | 84.2 | 84.3 | 83.5 | 83.8 | met |
+| power, mW (whole, extracted) | ≤ 10 at tt | 9.65 | 8.08 | 7.69 | 11.55 | met |
+| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0157 | 0.0078 | 0.0098 | 0.0040 | met |
+| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0157 | 0.0090 | 0.0098 | 0.0024 | met |
+| OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 68.5 | 66.9 | 62.2 | 64.6 | met |
+| OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 69.1 | 71.8 | 67.4 | 66.9 | met |
+| CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 75.8 | 74.5 | 73.6 | 86.4 | met |
+| CMFB2 phase margin, ° (stab) | ≥ 45 | 68.9 | 68.4 | 62.0 | 68.2 | met |
 | input-referred noise in band at 85 °C, µVrms (noise, extracted, estimate from .noise and kT/C) | ≤ 90 | 73.0 | 64.4 | 64.4 | 81.2 | met |
-| both OTA common modes held within 20 mV of VCM after, µs (startup, extracted) | ≤ 2 | 3.15 | 3.30 | 3.30 | 3.50 | missed |
-| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.53 | 1.42 | 1.07 | 0.60 | missed |
-| stage-2 transfer error, 20 mismatch samples at ff, 85 °C, 1.62 V, % (xfer, project row) | ≤ 0.5 | | | | 0.42 to 5.38 | missed |
+| both OTA common modes held within 20 mV of VCM after, µs (startup, extracted) | ≤ 2 | 1.80 | 1.90 | 2.00 | 1.80 | met |
+| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.60 | 1.35 | 1.44 | 0.74 | missed |
+| stage-2 transfer error, 20 mismatch samples at ff, 85 °C, 1.62 V, % (xfer, project row) | ≤ 0.5 | | | | 0.20 to 6.45 | missed |
 | OTA1 open-loop gain, dB (gain, project row) | ≥ 66 | 72.3 | 69.4 | 72.3 | 73.3 | met |
-| OTA2 open-loop gain, dB (gain, project row) | ≥ 66 | 70.7 | 70.3 | 72.1 | 70.4 | met |
+| OTA2 open-loop gain, dB (gain, project row) | ≥ 66 | 73.0 | 72.8 | 73.6 | 72.2 | met |
 | input switch HD3, full scale, dBc (bootlin, project row) | ≤ -80 | -106.9 | -106.7 | -111.5 | -96.9 | met |
 | smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.25 | 1.74 | 1.80 | 0.84 | met |
 | comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.05 | 4.78 | met |
@@ -135,16 +137,19 @@ run finds from six ramped transfers; the whole bench prints the replay's
 one-step error beside the agreement (design failures, 'Replay of the whole
 run off by 0.57 mV a step').
 
-Start-up misses on OTA2's common-mode loop, whose CMFB control moves 20 to
-25 mV a cycle against about 10 pF of CMFB gates; the bench holds both common
-modes to a 20 mV window to the end of a 3.5 µs run, with W and V1 loaded by
-the flash's input networks. A redesign of that loop met the row at every
-corner, but with the estimated wire loads of OTA2 and the residue integrator
-the stage-2 transfer slowed to 2.65 % at ss_hot and the model missed 64 dB
-there, so neither is in the netlist (design failures, 'Start-up slower than
-its window' and 'OTA2 too slow under its estimated loads'). The transfer
-misses on OTA2's gain at the W swing, and under mismatch on OTA2's offset,
-which the capacitors reset onto its summing node multiply about 9 times.
+The start-up bench holds both common modes to a 20 mV window to the end of
+a 3.5 µs run, with W and V1 loaded by the flash's input networks. OTA2's
+common-mode loop has short CMFB gates (about 1.2 pF against 10 pF before), a
+refresh level from a 1/40 copy of the amplifier, and refresh switches that
+leave little charge on its floating plates; its cascode bias runs at 20 µA,
+so that the bias starts in time at ss_cold, where the row has the least
+margin (design failures, 'Start-up slower than its window'). OTA2 is sized
+for the estimated wire and plate loads that it and the residue integrator
+now carry (design failures, 'OTA2 too slow under its estimated loads'); the
+residue row keeps the least margin at ss_cold, short of the 0.8 LSB design
+target of the review. The transfer misses on OTA2's gain at the W swing and
+its settling under those loads, and under mismatch on OTA2's offset, which
+the capacitors reset onto its summing node multiply about 9 times.
 Every row not met, and every part not built, stands in `signoff/pending`.
 
 The drawn integrator is 78,024 µm² with 9,350 fF of extracted wiring
@@ -199,31 +204,36 @@ curves from a sign-off run.
 
 ## 5. Run time
 
-The clean-clone CI run of commit 67875a6 (`/usr/bin/time -v bash .ci/run` on
-8 cores, empty HOME) took 26 min 19 s of wall time and 135 CPU-min (user
-8,028 s, system 96 s). Two more clean-clone runs, of commits ca65c7f and 70c4197,
-which change only documents, gave the same figures in 34 min 58 s and 180
-CPU-min, and in 29 min 56 s and 150 CPU-min, every bench up to a third
-slower on the same machine. A 2-core machine would need about 68 to 90
-minutes for the same work, within CI's 120. The specification aims at 30 minutes, which the first and third runs meet
-on 8 cores and none would on 2. The table below gives each bench's share
-as the sum of its runs' wall times in that run, read from the run folders.
-The runs went eight at a time, one ngspice thread each, so a wall time is
-close to the run's CPU time; the whole and model benches run two ngspice
-processes side by side and use up to twice their wall time in CPU.
+The clean-clone CI run of commit 52b4a72 (`/usr/bin/time -v bash .ci/run` on
+8 cores, empty HOME) took 33 min 31 s of wall time and 168.5 CPU-min (user
+9,996 s, system 114 s). For part of it, up to two runs of the corner
+crossings' stability, transfer, gain and start-up benches ran beside it at
+low priority. A 2-core machine
+would need about 84 minutes for the same work, within CI's 120 but not the
+specification's aim of 30 minutes. The earlier clean-clone runs, of commits
+67875a6, ca65c7f and 70c4197 (before OTA2's loads and its new common-mode
+loop), took 26 to 35 minutes and 135 to 180 CPU-min. The table below gives
+each bench's share as the sum of its runs' wall times in the run of
+52b4a72, read from the run folders. The runs went eight at a time, one
+ngspice thread each, so a wall time is close to the run's CPU time; the
+whole and model benches run two ngspice processes side by side and use up
+to twice their wall time in CPU.
 
 | bench | runs | minutes | aim, CPU-min |
 |---|---|---|---|
-| whole | 4 | 73.4 (16.5 to 19.8 a corner) | 110 |
-| model, and its planted fault | 4 + 4 | 10.4 + 4.2 | 24 |
-| comp, and its planted fault | 160 + 160 | 5.2 + 5.1 | 20 |
-| startup | 4 | 5.5 | 16 |
-| xfer (4 corners and 20 samples) | 24 | 6.3 | 12 |
-| integrator's own settle | 4 | 11.6 | 12 |
-| stab | 4 | 7.9 | 8 |
-| settle | 4 | 8.2 | 6 |
-| bootlin | 4 | 3.3 | 4 |
-| logic_flow, logic_bench, noise, gain, clocks | 14 | 2.3 | 8 |
+| whole | 4 | 97.8 (22.3 to 26.9 a corner) | 110 |
+| model, and its planted fault | 4 + 4 | 11.5 + 3.5 | 24 |
+| comp, and its planted fault | 160 + 160 | 6.3 + 5.2 | 20 |
+| startup | 4 | 7.3 | 16 |
+| xfer (4 corners and 20 samples) | 24 | 9.3 | 12 |
+| integrator's own settle | 4 | 13.8 | 12 |
+| stab | 4 | 11.2 | 8 |
+| settle | 4 | 8.5 | 6 |
+| bootlin | 4 | 4.0 | 4 |
+| logic_flow, logic_bench, noise, gain, clocks | 14 | 3.1 | 8 |
+
+The integrator's own settle, stab and settle are over their aims in this
+run; all together the run stays within the 220 CPU-min of the aim.
 
 The whole-modulator bench integrates with Gear at a 0.25 ns step limit,
 chosen against runs at half the step (design failures, 'Coarse codes wrong
