@@ -56,7 +56,8 @@ XMN2   VBNC  VBNC VSS   VSS sky130_fd_pr__nfet_01v8     w=1.4 l=1.5             
 * Main amplifier
 * ------------------------------------------------------------------------------
 * The P2 load is mostly the fine comparators tracking W at a feedback factor
-* near 0.08, so the input pair takes most of the current for gm.
+* near 0.05 under the estimated loads, so the input pair takes most of the
+* current for gm.
 
 * tail, 2 mA; l = 0.5 halves its gate and drain area against l = 1
 XMT    tail  VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5    m=400 mult=400 ad=2.32   as=2.32   pd=16.58  ps=16.58

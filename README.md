@@ -66,7 +66,10 @@ clean clone with an empty HOME, whose `signoff run signoff/amants.toml` ended
 `SIGNOFF OPEN` (every failing row is in `signoff/pending`) and whose `signoff
 run signoff/integrator.toml` ended `SIGNOFF PASS`. No `../shared` lay
 beside that clone, so its lock check was not applicable; `signoff lock` in
-the working tree of the same commit printed `LOCK PASS`. The datasheet
+the working tree of the same commit printed `LOCK PASS`. A second
+clean-clone run, of commit 5e63fe4 (which changes only documents and pending
+texts) with `../shared` beside it, ended exit 0 in 34 min 13 s and 169 CPU-min
+with the same verdicts and figures and its lock check passed. The datasheet
 (`doc/datasheet.rst`) gives every row of that run with its source, the error
 budget and the model's parameters at each corner. In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
