@@ -61,7 +61,7 @@ XFLASH vdd 0 vrefp vrefn vcm vbn v1p v1n wp wn
 * settled state; the CMFB controls start at OTA1's bias reference and at
 * OTA2's refresh level
 .param cm_start = 0.75
-.param cm2_start = 0.5
+.param cm2_start = 0.75
 .ic v(v1p)=0.7 v(v1n)=1.1 v(wp)=0.9 v(wn)=0.9
 + v(xint.sump)=0.6 v(xint.sumn)=0.6 v(xres.sump)=0.6 v(xres.sumn)=0.6
 + v(cm1)={cm_start} v(cm2)={cm2_start}

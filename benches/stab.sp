@@ -93,10 +93,10 @@ R2CMb s2b cm2ob 1e8 noisy=0
 * point otherwise settles with the input pairs off and the outputs at VDD
 .nodeset v(v1pa)=0.9 v(v1na)=0.9 v(wpa)=0.9 v(wna)=0.9
 + v(xinta.sump)=0.6 v(xinta.sumn)=0.6 v(xresa.sump)=0.6 v(xresa.sumn)=0.6
-+ v(cm1oa)=0.72 v(cm2oa)=0.5 v(cm1ia)=0.72 v(cm2ia)=0.5
++ v(cm1oa)=0.72 v(cm2oa)=0.72 v(cm1ia)=0.72 v(cm2ia)=0.72
 .nodeset v(v1pb)=0.9 v(v1nb)=0.9 v(wpb)=0.9 v(wnb)=0.9
 + v(xintb.sump)=0.6 v(xintb.sumn)=0.6 v(xresb.sump)=0.6 v(xresb.sumn)=0.6
-+ v(cm1ob)=0.72 v(cm2ob)=0.5 v(cm1ib)=0.72 v(cm2ib)=0.5
++ v(cm1ob)=0.72 v(cm2ob)=0.72 v(cm1ib)=0.72 v(cm2ib)=0.72
 
 * copy a: voltage injection
 VD1Pa fb1pa v1pa dc 0 ac 1

@@ -73,7 +73,7 @@ CLp1d p1d 0 5f
 * the outputs at VCM: OTA1's at its bias reference, OTA2's at its refresh
 * level.
 .param cm_start = 0.75
-.param cm2_start = 0.5
+.param cm2_start = 0.75
 .ic v(xdut.v1p)=0.9 v(xdut.v1n)=0.9 v(xdut.wp)=0.9 v(xdut.wn)=0.9
 + v(xdut.xint.sump)=0.6 v(xdut.xint.sumn)=0.6 v(xdut.xres.sump)=0.6 v(xdut.xres.sumn)=0.6
 + v(xdut.cm1)={cm_start} v(xdut.cm2)={cm2_start}

@@ -99,13 +99,12 @@ XMBCN  foldn CMI  VSS   VSS sky130_fd_pr__nfet_01v8     w=4   l=0.5    m=48  mul
 * branch, with its CMFB source closed as a diode through the NMOS cascode:
 * VCMR is the control level at which the bottom sources sink what the top and
 * the input give, so the refresh capacitors, charged to VCM - VCMR, put the
-* outputs at VCM. The input copies sit on VCMI, where INP and INN rest: on
+* outputs at VCM. The input copy sits on VCMI, where INP and INN rest: on
 * INP and INN themselves, the copy lost its input current whenever the summing
 * nodes rose at power-up, VCMR fell to ground and the common mode swung
 * between the rails for 0.8 us.
 XRT    rtail VBP  VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5  m=5   mult=5   ad=2.32   as=2.32   pd=16.58  ps=16.58
-XRIP   rdin  VCMI rtail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35                ad=2.32   as=2.32   pd=16.58  ps=16.58
-XRIN   rdin  VCMI rtail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35                ad=2.32   as=2.32   pd=16.58  ps=16.58
+XRI    rdin  VCMI rtail VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 m=2   mult=2   ad=2.32   as=2.32   pd=16.58  ps=16.58
 XRIC   rfold VSS  rdin  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.5                 ad=2.32   as=2.32   pd=16.58  ps=16.58
 XRTS   rtop  VBT  VDD   VDD sky130_fd_pr__pfet_01v8     w=5   l=1    m=2   mult=2   ad=1.45   as=1.45   pd=10.58  ps=10.58
 XRPC   VCMR  VBPC rtop  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=1                   ad=2.32   as=2.32   pd=16.58  ps=16.58

@@ -294,21 +294,23 @@ The first integrator's layout is shown below.
 9. Open items
 =============
 
-The rows below are not met in the run of section 4 and stand in the
-project's pending list with their analysis, with the parts of the
-specification that are not done.
+The items below stand in the project's pending list with their analysis.
+Their figures are from the run of section 4, except start-up at the
+crossings, which is from ``make crossings`` on the circuits of commit
+52b4a72, run on 2026-12-22.
 
 ==================  ==========================================================
 item                state
 ==================  ==========================================================
-transfer            stage-2 transfer 0.60 to 1.44 % against 0.5 %
+transfer            stage-2 transfer 0.60 to 1.44 % against 0.5 % (schematic)
 transfer_mismatch   0.20 to 6.45 % over 20 mismatch samples against 0.5 %
+                    (schematic)
 whole run time      CI takes 34 minutes on 8 cores and 169 CPU-min in all
 residue margin      the review's 0.8 LSB design target for the residue row
-                    is missed at ss_cold (0.961 LSB, limit 1)
+                    is missed at ss_cold (0.961 LSB, limit 1; extraction)
 startup_crossings   outside CI, start-up reads 3.50 us at the crossings
                     ss_cold_nom and ss_rc_low, on OTA1's common mode
-                    (Amants corner crossings, 'Misses')
+                    (extraction; Amants corner crossings, 'Misses')
 ==================  ==========================================================
 
 The whole run takes 22 to 27 minutes a corner of wall time in the CI run,

@@ -48,7 +48,7 @@ C2AP  a2p inp2 1
 C2AN  a2n inn2 1
 
 .nodeset v(outp1)=0.9 v(outn1)=0.9 v(inp1)=0.6 v(inn1)=0.6 v(cm1)=0.72
-.nodeset v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.6 v(inn2)=0.6 v(cm2)=0.5
+.nodeset v(outp2)=0.9 v(outn2)=0.9 v(inp2)=0.6 v(inn2)=0.6 v(cm2)=0.72
 
 .control
 set num_threads=1
