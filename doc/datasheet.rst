@@ -307,7 +307,8 @@ transfer_mismatch   0.20 to 6.45 % over 20 mismatch samples against 0.5 %
                     (schematic)
 whole run time      CI takes 34 minutes on 8 cores and 169 CPU-min in all
 residue margin      the review's 0.8 LSB design target for the residue row
-                    is missed at ss_cold (0.961 LSB, limit 1; extraction)
+                    is missed at ss_cold (0.961 LSB, limit 1; extraction;
+                    0.865 in the clean-clone run of commit e2f7b83)
 startup_crossings   outside CI, start-up reads 3.50 us at the crossings
                     ss_cold_nom and ss_rc_low, on OTA1's common mode
                     (extraction; Amants corner crossings, 'Misses')

@@ -69,7 +69,18 @@ beside that clone, so its lock check was not applicable; `signoff lock` in
 the working tree of the same commit printed `LOCK PASS`. A second
 clean-clone run, of commit 5e63fe4 (which changes only documents and pending
 texts) with `../shared` beside it, ended exit 0 in 34 min 13 s and 169 CPU-min
-with the same verdicts and figures and its lock check passed. The datasheet
+with the same verdicts and figures and its lock check passed. A third, of
+commit e2f7b83 (OTA2's replica input joined into one two-finger instance,
+and OTA2's CMFB nodesets back at 0.72 V), ended exit 0 in 30 min 0 s and
+153.6 CPU-min (user 9,114 s, system 105 s) with the same verdicts. Its
+figures moved within the spread the fine codes show between runs (design
+failures, 'Fine codes depend on the charge tolerance'). The residue row read
+0.526, 0.595, 0.865 and 0.525 LSB, the model's SNDR 65.32, 64.95, 64.47 and
+65.08 dB, and the agreement 0.42, 0.98, 0.57 and 0.50 % at tt, ss_hot,
+ss_cold and ff_cold (residue and agreement from the extraction, SNDR from
+the model). Start-up, margins
+and power were unchanged, and the transfer read 0.60 to 1.44 %. The
+datasheet
 (`doc/datasheet.rst`) gives every row of that run with its source, the error
 budget and the model's parameters at each corner. In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
@@ -212,7 +223,8 @@ The clean-clone CI run of commit 52b4a72 (`/usr/bin/time -v bash .ci/run` on
 9,996 s, system 114 s). For part of it, up to two runs of the corner
 crossings' stability, transfer, gain and start-up benches ran beside it at
 low priority. A 2-core machine
-would need about 84 minutes for the same work, within CI's 120 but not the
+would need about 84 minutes for the same work (77 minutes by the 153.6
+CPU-min of the later run of e2f7b83, see section 3), within CI's 120 but not the
 specification's aim of 30 minutes. The earlier clean-clone runs, of commits
 67875a6, ca65c7f and 70c4197 (before OTA2's loads and its new common-mode
 loop), took 26 to 35 minutes and 135 to 180 CPU-min. The table below gives
