@@ -56,10 +56,15 @@ DATASHEET_RUN ?= the last signoff run
 datasheet:
 	$(PYTHON) doc/tables.py build/signoff/amants/spec "$(DATASHEET_RUN)"
 	$(PYTHON) doc/plots.py build/signoff/amants/spec/model/tt build/signoff/amants/spec/whole/tt/whole doc
+	$(PYTHON) doc/plots_decimation.py doc
 
-# recombination logic: test cases, Icarus testbench, and the stock flow
-# into build/flow timed at its slow and fast corners
-.PHONY: cases logic flow
+# back end logic: filter taps, test cases, Icarus testbench, the stock flow
+# into build/flow timed at its slow and fast corners, and the filter's
+# figures from its bit-true model
+.PHONY: taps cases logic flow decimation
+
+taps:
+	$(PYTHON) scripts/write_taps.py
 
 cases:
 	$(PYTHON) scripts/write_cases.py
@@ -69,6 +74,9 @@ logic:
 
 flow:
 	$(PYTHON) benches/logic_flow.py
+
+decimation:
+	$(PYTHON) benches/decimation_bench.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

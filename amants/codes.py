@@ -88,3 +88,17 @@ def recombine(y1, coarse, fine, alpha_hat=2.0, beta_hat=2.0):
         raise CodeError("Y1, C and F records differ in length")
     second = (coarse_volts(coarse) + fine_volts(fine) / beta_hat) / alpha_hat
     return VREF * y1[1:] + np.diff(second)
+
+
+def words(y1, coarse, fine, alpha_pin, beta_pin):
+    """The recombination's integer word alpha_hat * beta_hat * Y / VREF with
+    the pins as integers (0x80 for 2.0), each pin a value or one per code.
+    Each word weighs its stage-2 step with the pins of its own two codes, as
+    the logic does, and is one shorter than the codes."""
+    y1, coarse, fine = (np.asarray(v, np.int64) for v in (y1, coarse, fine))
+    if not len(y1) == len(coarse) == len(fine):
+        raise CodeError("Y1, C and F records differ in length")
+    alpha = np.broadcast_to(np.asarray(alpha_pin, np.int64), y1.shape)
+    beta = np.broadcast_to(np.asarray(beta_pin, np.int64), y1.shape)
+    second = 16 * beta * (2 * coarse - 3) + 256 * (2 * fine - 15)
+    return alpha[1:] * beta[1:] * y1[1:] + second[1:] - second[:-1]

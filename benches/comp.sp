@@ -61,14 +61,15 @@ XDUT vddc 0 tp7 tm7 wp wn p1 p1b p1e p1eb p2 p2b sa vcm vbn q qb comparator
 set num_threads=1
 save v(q) v(qb) v(sa) v(vdd) i(vdut)
 
-* Binary search for the trip point over +-200 mV, one decision a run. W is
-* altered on its sources, as a reset reloads the whole deck. Steps of up to
-* 0.5 ns in place of 0.1 ns halve the time points, and moved 4 of the 40 tt
-* trip points by one search step of 0.1 mV.
-set lo = 0.5
-set hi = 0.9
+* Binary search for the trip point over +-100 mV, one decision a run, to
+* 0.1 mV in 11 runs. An offset beyond the window reads as its edge, more than
+* six times the row's limit. W is altered on its sources, as a reset reloads
+* the whole deck. Steps of up to 0.5 ns in place of 0.1 ns halve the time
+* points, and moved 4 of the 40 tt trip points by one search step of 0.1 mV.
+set lo = 0.6
+set hi = 0.8
 let k = 0
-while k < 12
+while k < 11
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
   let level_p = 0.9 + mid / 2

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# logic_bench.py   recombination testbench over every case in Icarus
+# logic_bench.py   recombination and decimation testbench in Icarus
 # ==============================================================================
-"""Prints failures and unknown_outputs summed over the main cases, and
-slip_failures of the Y1 slip case, which must be caught."""
+"""Prints failures of the 20 MS/s word, decimate_failures of the 5 MS/s word
+and unknown_outputs summed over the main cases, and slip_failures of the Y1
+slip case, which must be caught."""
 
 import os
 import re
@@ -12,11 +13,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["rtl/recombine.sv", "rtl/tb/recombine_tb.sv"]
+SOURCES = ["rtl/decimate_taps.sv", "rtl/recombine.sv", "rtl/decimate.sv", "rtl/backend.sv",
+           "rtl/tb/backend_tb.sv"]
 CASES = ROOT / "tests" / "cases"
-MAIN_CASES = ["sine", "full_scale", "small", "trimmed_pins", "extreme_pins", "bubbles", "reset"]
+MAIN_CASES = ["sine", "full_scale", "small", "trimmed_pins", "extreme_pins", "bubbles", "reset",
+              "decimated_sine", "largest_values", "pin_changes"]
 SLIP_CASE = "slip_y1"
-SUMMARY = re.compile(r"^case (.+): cycles (\d+), failures (\d+), unknown outputs (\d+)$", re.MULTILINE)
+SUMMARY = re.compile(r"^case (.+): cycles (\d+), failures (\d+), decimate failures (\d+), "
+                     r"unknown outputs (\d+)$", re.MULTILINE)
 
 
 class BenchError(RuntimeError):
@@ -24,7 +28,8 @@ class BenchError(RuntimeError):
 
 
 def parse_summary(text):
-    """Cycles, failures and unknown outputs from one testbench run."""
+    """Cycles, failures, decimate failures and unknown outputs from one
+    testbench run."""
     found = SUMMARY.findall(text)
     if len(found) != 1:
         raise BenchError(f"{len(found)} summary lines in the testbench output, 1 expected")
@@ -44,31 +49,34 @@ def run(command):
 
 
 def run_case(image, name):
-    path = CASES / f"recombine_{name}.txt"
+    path = CASES / f"logic_{name}.txt"
     if not path.is_file():
         raise BenchError(f"case file {path.relative_to(ROOT)} is missing")
-    cycles, failures, unknown = parse_summary(run(["vvp", "-n", str(image), f"+case={path}"]))
+    cycles, failures, decimated, unknown = parse_summary(run(["vvp", "-n", str(image), f"+case={path}"]))
     expected = clock_lines(path)
     if cycles != expected:
         raise BenchError(f"case {name}: {cycles} clocks compared, {expected} in the file")
-    print(f"case {name:14s} {cycles:5d} clocks {failures:5d} failing {unknown:5d} unknown")
-    return failures, unknown
+    print(f"case {name:14s} {cycles:5d} clocks {failures:5d} failing {decimated:5d} decimated failing "
+          f"{unknown:5d} unknown")
+    return failures, decimated, unknown
 
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     work.mkdir(parents=True, exist_ok=True)
-    image = work / "recombine_tb.vvp"
+    image = work / "backend_tb.vvp"
     run(["iverilog", "-g2012", "-o", str(image), *SOURCES])
 
-    failures = unknown = 0
+    failures = decimated = unknown = 0
     for name in MAIN_CASES:
-        case_failures, case_unknown = run_case(image, name)
+        case_failures, case_decimated, case_unknown = run_case(image, name)
         failures += case_failures
+        decimated += case_decimated
         unknown += case_unknown
-    slip_failures, _ = run_case(image, SLIP_CASE)
+    slip_failures, _, _ = run_case(image, SLIP_CASE)
 
     print(f"failures = {failures}")
+    print(f"decimate_failures = {decimated}")
     print(f"unknown_outputs = {unknown}")
     print(f"slip_failures = {slip_failures}")
 

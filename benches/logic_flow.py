@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# logic_flow.py   recombination through ORFS, then timed at two corners
+# logic_flow.py   back end through ORFS, then timed at two corners
 # ==============================================================================
 """Runs flow/run.sh into build/flow, counts the detailed router's violations,
-and times the routed block at the slow and the fast corner with a 5 % derate
-on parasitics extracted for each."""
+times the routed block at the slow and the fast corner with a 5 % derate on
+parasitics extracted for each, and prints the flow's design area and its
+power estimate at the 20 MHz clock."""
 
 import os
 import re
@@ -15,7 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
-STAGE = Path("sky130hd") / "recombine" / "base"
+STAGE = Path("sky130hd") / "backend" / "base"
 LIBERTY = Path("libs.ref/sky130_fd_sc_hd/lib")
 RULES = Path("libs.tech/openlane")
 CORNERS = {
@@ -26,6 +27,10 @@ CORNERS = {
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 SLACK = re.compile(r"^corner (setup|hold) slack (-?\d+\.\d+)$", re.MULTILINE)
 SLACK_LIMIT_NS = 1e3
+AREA = re.compile(r"^Design area (\d+(?:\.\d+)?) um\^2 \d+(?:\.\d+)?% utilization\.$", re.MULTILINE)
+POWER_SECTION = "finish report_power"
+POWER_CORNER = re.compile(r"^Corner: (\w+)$")
+POWER_TOTAL = re.compile(r"^Total\s+\S+\s+\S+\s+\S+\s+(\d+\.\d+e[-+]\d+)\s+100\.0%$")
 
 
 class FlowError(RuntimeError):
@@ -61,6 +66,35 @@ def slacks(text):
     if any(abs(value) > SLACK_LIMIT_NS for value in values.values()):
         raise FlowError("a slack is unbounded, so no path was timed")
     return values["setup"], values["hold"]
+
+
+def design_area(text):
+    """Core cell area in um^2 from the final report's log."""
+    found = AREA.findall(text)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} design area lines in the final report, 1 expected")
+    return float(found[0])
+
+
+def power(text):
+    """Total power in W at each corner of the final report's power section."""
+    if POWER_SECTION not in text:
+        raise FlowError("the final report has no power section")
+    section = text.split(POWER_SECTION, 1)[1].split("=" * 20, 1)[0]
+    totals, corner = {}, None
+    for line in section.splitlines():
+        line = line.strip()
+        if POWER_CORNER.match(line):
+            corner = POWER_CORNER.match(line).group(1)
+        elif line.startswith("Total"):
+            match = POWER_TOTAL.match(line)
+            if corner is None or match is None or corner in totals:
+                raise FlowError(f"unreadable power total: {line}")
+            totals[corner] = float(match.group(1))
+            corner = None
+    if set(totals) != set(CORNERS):
+        raise FlowError(f"power totals for {sorted(totals)}, expected {sorted(CORNERS)}")
+    return totals
 
 
 # ------------------------------------------------------------------------------
@@ -103,10 +137,14 @@ def main():
 
     log = WORK / "logs" / STAGE / "5_2_route.log"
     report = WORK / "reports" / STAGE / "5_route_drc.rpt"
-    for path in (log, report):
+    final_log = WORK / "logs" / STAGE / "6_report.log"
+    final_report = WORK / "reports" / STAGE / "6_finish.rpt"
+    for path in (log, report, final_log, final_report):
         if not path.is_file():
             raise FlowError(f"{path.relative_to(ROOT)} is missing")
     violations = route_violations(log.read_text(), report.read_text())
+    area = design_area(final_log.read_text())
+    totals = power(final_report.read_text())
 
     figures = {}
     for name in CORNERS:
@@ -115,6 +153,9 @@ def main():
     print(f"route_violations = {violations}")
     for name in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
         print(f"{name} = {figures[name]:.3f}")
+    print(f"area_um2 = {area:.0f}")
+    for name in CORNERS:
+        print(f"power_{name}_mw = {1e3 * totals[name]:.3f}")
 
 
 if __name__ == "__main__":

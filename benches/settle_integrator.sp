@@ -35,8 +35,7 @@ RINP inp_source inp 50
 RINN inn_source inn 50
 
 * first P2 lasts 23.5 ns, or 0.5 us for the reference
-.param tlow = 24.9n
-VCLK clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n {24.9n + tlow + 200p})
+VCLK clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 RCLK clk_source clk 50
 
 XBIAS vdd 0 ibias io1 io2 vbn bias
@@ -92,8 +91,11 @@ meas tran vstart find v1 at=20n
 meas tran vfast find v1 at=tend
 set vstart = $&vstart
 set vfast = $&vfast
-alterparam tlow = 0.5u
-reset
+* The reference P2 is set on the clock source itself, because a reset
+* would parse the whole netlist again
+let period = 24.9e-9 + 0.5e-6 + 200e-12
+let high = v(vdd_source)[0]
+alter @vclk[pulse] = [ 0 $&high 0 100p 100p 24.9n $&period ]
 tran 0.05n 0.54u 0 2n
 let edge = 0.9 * v(vdd_source)[0]
 meas tran tlong when v(p2e)=$&edge fall=1 td=5n

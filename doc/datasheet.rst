@@ -13,19 +13,21 @@ DAC. The first stage's error E1 is scaled by alpha = 2, quantized by a 2-bit
 coarse flash, and the coarse residue is integrated with a gain of beta = 2 by
 a residue integrator that feeds the 4-bit fine flash's error back. The output
 error is that of a 6-bit quantizer shaped to second order, divided by
-alpha times beta. The codes are combined by the recombination logic, a
-synthesisable SystemVerilog block closed at 20 MHz on the kit's sky130hd
-cells:
+alpha times beta. The codes are combined by the recombination logic,
 
   Y = VREF Y1 + (1 - 1/z)(c + f / beta) / alpha,
 
-with c = 0.2 (2C - 3) V, f = 0.05 (2F - 15) V and VREF = 0.8 V.
+with c = 0.2 (2C - 3) V, f = 0.05 (2F - 15) V and VREF = 0.8 V, and the
+recombined word is decimated by 4 to 5 MS/s by two half-band filters. Both
+are synthesisable SystemVerilog, closed together at 20 MHz on the kit's
+sky130hd cells.
 
 Every analog block is a transistor-level SPICE subcircuit on the kit's 1.8 V
 MOS, MIM capacitors and high-resistance poly. The first integrator is drawn,
 and its extraction replaces the schematic in every bench that holds it.
 
-Every figure in this datasheet is marked model, schematic or extraction:
+Every analog figure in this datasheet is marked model, schematic or
+extraction:
 
 - extraction: a transistor-level simulation in which the first integrator
   is Magic's extraction of its layout with parallel fingers joined, and the
@@ -36,6 +38,11 @@ Every figure in this datasheet is marked model, schematic or extraction:
 - model: the Python model of the difference equations, whose parameters come
   from block runs of the extracted integrator and the schematic residue
   integrator at the same corner.
+
+The logic's figures are marked logic (an Icarus simulation of the
+SystemVerilog against the bit-true model) or flow (the routed block of the
+kit's stock OpenROAD flow), and the decimation filter's own figures model,
+since they come from its bit-true model fed by the modulator model.
 
 2. Pins
 =======
@@ -258,17 +265,184 @@ captured. While valid is low, y reads 0. A change of a pin disturbs the one
 word whose difference spans it. Every code counts its ones, so a bubble is
 weighed as the model's recombination weighs it.
 
-The self-checking testbench (rtl/tb) replays code streams from the model
-(tests/cases, written by scripts/write_cases.py) in Icarus and counts failing
-and unknown outputs; every case starts with a reset with unknown data and
-pin inputs. A case with Y1 slipped by one sample against C and F must fail,
-and does. The block runs through the kit's stock OpenROAD flow on sky130hd at
-a 50 ns clock (flow/), and the routed block is timed with OpenSTA at the slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each with
-its own OpenRCX extraction and a 5 % derate. The kit has no 1.98 V library,
-so the fast corner is timed at 1.95 V.
+The self-checking testbench (rtl/tb) drives the back end of section 8,
+which holds the recombination and the decimation filter. It replays code
+streams from the model (tests/cases, written by scripts/write_cases.py) in
+Icarus, compares both words and their valids at every clock, and counts
+failing and unknown outputs. Every case starts with a reset with unknown
+data and pin inputs. A case with Y1 slipped by one sample against C and F
+must fail, and does. The back end runs through the kit's stock OpenROAD flow
+on sky130hd at a 50 ns clock (flow/), and the routed block is timed with
+OpenSTA at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners, each with its own OpenRCX extraction and a 5 % derate. The kit has
+no 1.98 V library, so the fast corner is timed at 1.95 V.
 
-8. Curves
+8. Decimation filter
+====================
+
+The decimation filter (rtl/decimate.sv) takes the recombined word at
+20 MS/s and gives a 5 MS/s word with its own strobe, in two half-band
+stages: HB1 from 20 to 10 MS/s and HB2 from 10 to 5 MS/s. The back end
+(rtl/backend.sv) holds the recombination and the filter.
+
+8.1 Structure
+-------------
+
+The recombined word carries the quantization error shaped to second order,
+whose density rises as (2 sin(pi f / fs))^4. The channel, 0 to 1.25 MHz,
+holds 5.8e-4 of the unshaped error (about -32 dB), while the density is 4
+times the unshaped level at 5 MHz and 16 times at 10 MHz. At 5 MS/s the
+bands 3.75 to 6.25 MHz and 8.75 to 10 MHz fold onto the channel and must be
+rejected, while 1.25 to 3.75 MHz folds onto 1.25 to 2.5 MHz, outside it, and
+may pass. The filter therefore needs a flat passband, a wide transition band
+and deep rejection where the error is largest.
+
+A half band suits this. Every other tap is zero and the centre tap is 1/2,
+so its passband error mirrors its stopband error, and a stage costs one
+multiplication per pair of side taps. For an input at f the cascade's gain
+is HB1(f) HB2(f), with HB2 periodic in 10 MHz, so HB2 alone rejects 3.75 to
+6.25 MHz and HB1 need only reject 8.75 to 10 MHz. A sinc cascade would need
+a ninth order to reach 80 dB at 3.75 MHz, with 7.7 dB of droop at 1.25 MHz
+to compensate, and a single polyphase filter at 20 MS/s would need about 37
+taps for the same transition band.
+
+The taps are integers written by scripts/write_taps.py, which fits each
+stage's stopband by minimax (Lawson's reweighted least squares), rounds the
+side taps so that they sum to a quarter of the scale, which makes the DC gain
+exactly one and puts a zero at the stage's Nyquist frequency, and searches
+the rounding for the deepest stopband. The taps and the response they give
+are listed below.
+
+=====  ============  ====  =====  =====================================  ===============  ==============
+stage  rate, MS/s    taps  scale  side taps h1, h3, h5 ...               stopband, MHz    rejection, dB
+=====  ============  ====  =====  =====================================  ===============  ==============
+HB1    20 to 10      11    2^12   1209, -214, 29                         8.75 to 10       91.3
+HB2    10 to 5       19    2^16   20169, -5108, 1716, -466, 73           3.75 to 5        85.4
+=====  ============  ====  =====  =====================================  ===============  ==============
+
+The cascade has 47 taps at the input rate, linear phase and a group delay
+of 23 input samples (1.15 us).
+
+8.2 Arithmetic
+--------------
+
+With x the recombined word counted from reset, v the HB1 output and y the
+decimated word,
+
+  v[j] = round( sum_a h1[a] x[2j + 1 - a] / 2^12 )
+
+  y[m] = round( sum_b h2[b] v[2m + 1 - b] / 2^16 )
+
+where round adds one half and takes the floor (an arithmetic shift), and x
+and v are zero before the first word. The sums are full width, so the
+rounding at each stage's output is the only loss. The widths are given
+below.
+
+==================  =====  ==============================================
+node                bits   largest value, any pins (design pins)
+==================  =====  ==============================================
+x, recombined word  18     97185 (36352)
+HB1 sum             30     98510 x 2^12
+v                   18     98510 (32161)
+HB2 sum             34     104150 x 2^16
+y, decimated word   18     104150 (30546)
+==================  =====  ==============================================
+
+The largest values use the recombination's structure, not the plain sum of
+the taps' magnitudes. A word is x[n] = g Y1[n] + s[n] - s[n - 1], with
+g = alpha_hat beta_hat (pins read as integers), Y1 from -1 to 1 and s from
+-s_max to s_max (s_max = 48 beta_hat + 3840) chosen freely at each sample,
+so a node with taps h over the words reaches exactly
+
+  g sum_l abs(h[l]) + s_max sum_l abs(h[l] - h[l - 1]).
+
+The code streams that reach it are among the logic cases. The plain bound
+would give 138224 for y and need a 19-bit word.
+
+In the logic each tap is a sum of shifts of its canonical signed digits,
+because the flow keeps a product with a constant as a general multiplier.
+Each stage keeps the inputs of its two parities in separate lines, since
+its side taps meet only inputs of the output's own parity and its centre tap
+one of the other.
+
+8.3 Interface and timing
+------------------------
+
+The back end adds the pins below to those of the recombination (section 7).
+
+==========  =========  =====  ======================================================
+pin         direction  width  function
+==========  =========  =====  ======================================================
+dec         output     18     decimated word, two's complement, the scale of y
+dec_valid   output     1      one clock high when dec takes a complete word
+==========  =========  =====  ======================================================
+
+The decimated word has the scale of the recombined word: full scale is
++-alpha_hat beta_hat with the pins read as integers, +-16384 at the design
+pins (an LSB of 48.83 uV), and the largest word any code stream gives is
++-30546 at the design pins and +-104150 at any pins. Clocks are counted from
+the first P1D rise with reset low (line 0). Word i of the recombination is
+registered at line i + 2, and decimated word m, the one whose last input is
+word 4m + 3, at line 4m + 8. dec holds its value between strobes and reads 0
+after reset until the first complete word. A word is complete when its 47
+input words all follow the reset, so the first strobe is word 11 at line
+52, and strobes then come every fourth clock.
+
+A change of alpha_hat or beta_hat disturbs the one recombined word that
+weighs the new pins against a stage-2 value of the old. The back end
+registers the pins and passes a restart to the filter with that word, and
+the filter withholds dec_valid for every word whose span holds it, 12
+strobes in all. The words that follow have the scale of the new pins. The
+filter's data is not cleared, so the strobes resume 47 words after the
+change.
+
+8.4 Figures
+-----------
+
+The decimation bench runs the modulator model at its design values, with
+comparator offsets drawn at 15 mV (seed 1) and 90 uV of in-band thermal
+noise, into the bit-true filter (amants/decimator.py) at the design pins.
+Each SNDR is the sine-fit estimator (amants/spectrum.py) with its Hann-windowed
+residual, on the last 8192 recombined words (band 0 to 1.25 MHz) and the
+last 2048 decimated words of the same run. The whole chain's ripple is the
+largest deviation of the gain from input volts to decimated word at eight
+coherent tones up to 1.243 MHz, plus the taps' own peak-to-peak ripple, since
+the tones can miss its extremes. The overflow count covers the streams that
+drive HB1's output and the decimated word to their largest values of each
+sign, and 4096 random codes, at the pins 80/80, FF/FF, 01/FF and FF/01. The
+figures below are from the decimation bench, logic bench and flow script
+run on the working tree on 2026-12-22.
+
+=================================================  =============  ==========  ======
+figure                                             value          limit       source
+=================================================  =============  ==========  ======
+passband ripple of the whole chain, 0 to 1.25 MHz  0.0014 dB      <= 0.05 dB  model
+rejection of the folded bands                      87.0 dB        >= 80 dB    model
+SNDR change, -3 dBFS (65.47 dB in band)            -0.026 dB      +-0.2 dB    model
+SNDR change, peak level 0 dBFS (68.23 dB in band)  -0.011 dB      +-0.2 dB    model
+sums and words outside their widths                0              0           model
+decimated words failing against the model          0              0           logic
+route violations                                   0              0           flow
+setup and hold slack, slow corner, ns              2.815, 0.150   >= 0        flow
+setup and hold slack, fast corner, ns              2.518, 0.047   >= 0        flow
+standard-cell area of the back end                 56188 um^2     none        flow
+power estimate at 20 MHz, slow and fast corners    6.16, 9.16 mW  none        flow
+=================================================  =============  ==========  ======
+
+The power is the flow's estimate from OpenSTA with its default switching
+activity, not a simulation of the modulator's codes.
+
+The filter's magnitude response at the input rate, with the folded bands
+shaded, is shown below.
+
+.. image:: decimation_response.png
+
+The spectrum of the decimated words at -3 dBFS, from the same model run, is
+shown below.
+
+.. image:: decimation_spectrum.png
+
+9. Curves
 =========
 
 The curves below were drawn by doc/plots.py from the tt run folders of the
@@ -291,8 +465,8 @@ The first integrator's layout is shown below.
 
 .. image:: integrator_layout.png
 
-9. Open items
-=============
+10. Open items
+==============
 
 The items below stand in the project's pending list with their analysis.
 Their figures are from the run of section 4, except start-up at the

@@ -402,3 +402,102 @@ V1, input and Y1. Figures in the last column are from the runs they name.
      - ``tests/test_model.py`` (a curved stage 1 shows in its line alone;
        offsets and units of one seed uncorrelated over 1,000 seeds); model
        bench budget.
+
+6. Findings of the review of the decimation filter's plan
+==========================================================
+
+The decimation filter's plan (structure, taps, word widths, rounding, valid
+timing and its figures from the model) was reviewed before its logic was
+written, by one reviewer who had taken no part in it and was given only the
+specification, the filter's requirements and the plan. The reviewer
+recomputed the taps' responses, the folded bands, the largest values and the
+valid timing with scripts of its own. The severities are those of the
+review: high would miss a requirement or give a wrong word, medium would
+make a figure or a document wrong, low is a matter of clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The plan passed the restart of a pin change to the filter one clock
+       after the pin register saw it, and did not tie that clock to the
+       word that the change disturbs. Read one way, the disturbed word is
+       counted as the first good word, and an output whose span starts
+       there (one phase in four) is flagged with an error of up to 1 LSB.
+     - medium
+     - The restart is registered at the P1D rise where the new pins first
+       weigh a word, so it reaches the filter with exactly that word, and
+       the filter leaves the word taken with a restart out of its count.
+       The model states the rule as spans that hold no disturbed word.
+     - ``logic_pin_changes`` case: changes in all four decimation phases
+       and a change lasting two clocks; a copy with the restart one clock
+       early fails 52 decimated words (run while building the case);
+       ``tests/test_cases.py`` checks flagged words after a change against
+       a clean stream at the new pins.
+   * - D2
+     - The SNDR comparison named no window. With a rectangular window the
+       20 MS/s record's shaped noise leaks into the band and the change
+       reads +0.35 dB on average, +0.97 dB at worst over 20 seeds.
+     - medium
+     - Both records go through the project's sine-fit SNDR estimator, whose
+       residual is Hann-windowed; the datasheet says so.
+     - ``tests/test_spectrum.py`` (the estimator); decimation bench.
+   * - D3
+     - The plan gave 12 and 16 tap bits, which do not hold the centre taps
+       2048 and 32768 as signed numbers.
+     - medium
+     - The bits are the taps' scale, 2^12 and 2^16. The centre taps are
+       shifts in the logic, and the side taps are written as masks of
+       their signed digits in 32-bit parameters.
+     - ``tests/test_decimator.py`` (impulse response at every phase against
+       the taps); logic bench.
+   * - D4
+     - The plan put 0.0059 of the unshaped noise in band. The figure is
+       pi^4 / (5 * 8^5) = 5.9e-4, about -32 dB.
+     - medium
+     - Corrected in the datasheet.
+     - Datasheet, 'Decimation filter'.
+   * - D5
+     - The plan's case against a sinc cascade said that a sinc^8 reaches
+       80 dB at 3.75 MHz; it gives 79.6 dB, and a sinc^9 is needed, with
+       7.7 dB of droop at 1.25 MHz.
+     - low
+     - Corrected in the datasheet.
+     - Datasheet, 'Decimation filter'.
+   * - D6
+     - The eight tones of the chain's ripple miss the filter's own extremes
+       (highest at 1.165 MHz, lowest at 1.25 MHz): they read 0.00043 dB
+       of the taps' 0.00090 dB peak to peak.
+     - low
+     - The chain's ripple is the tones' largest deviation plus the taps'
+       peak-to-peak ripple on a 2001-point grid, a bound on the whole.
+     - Decimation bench, ``ripple_db``.
+   * - D7
+     - The plan's line 0 was not tied to a clock edge.
+     - low
+     - Line 0 is the first P1D rise with reset low; word i is registered at
+       line i + 2 and decimated word m at line 4m + 8.
+     - Datasheet port table; every logic case.
+
+The reviewer found sound, with its own numbers: the taps' DC gain and
+Nyquist zeros, the rejection (91.3 dB for HB1 from 8.75 MHz, 85.4 dB for HB2
+from 3.75 MHz, 87.0 dB for the cascade over both folded bands), the passband
+deviation of 0.00056 dB from DC, the structured bound (largest first-stage
+value 98510 and largest word 104150 at pins FF/FF, 30546 at the design
+pins, against 138224 from the plain L1 bound), the sums' widths, the
+rounding's cost (0.014 dB at 70 dB), the decimation phase and the first
+valid word (m = 11, words 1 to 47).
+
+After the review, the flow's first run of the plan's logic gave 75,000 um^2
+and a 15 CPU-min flow, because the flow keeps a product with a constant as a
+general multiplier. The taps became shifts and adds of their signed digits,
+each stage keeps its two input parities in separate lines, and the guard
+bits between the stages were dropped (G = 0), which moved the SNDR change at
+-3 dBFS from -0.003 to -0.026 dB in the decimation bench, against the
++-0.2 dB limit. The widths in the datasheet are those of the built logic.

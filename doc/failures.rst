@@ -98,7 +98,7 @@ input pair, l=2 top sources and a 1 pF load brought it to 89.4 µV at ff_cold, a
 1.5 pF load of 4.7 to 81.8 µV.
 
 1.14 Start-up slower than its window
------------------------------------
+------------------------------------
 At ss_cold the cascode-bias follower could not lift VBNC while IREF charged
 10 to 20 pF of bottom-source gates, and both common modes needed 3.70 µs. A
 low-Vt follower gave 2.95 µs, and equal refresh capacitors 2.92 µs. A start-up
@@ -699,3 +699,27 @@ for every line, and ff_cold's distortion line read -42.8 µV against it. The
 pole and output cubic now form one line, each line's rise is paired with the
 ideal model of the same seed, and each line prints its own resolution.
 
+
+7. Decimation filter
+====================
+
+7.1 Constant taps built as general multipliers
+----------------------------------------------
+The first cut of the decimation filter wrote each tap as a product of a
+constant and a pair of words. The stock flow keeps a product as a wrapped
+arithmetic operator and maps it to a general multiplier, so the constant was
+never folded in: the routed back end took 75,000 um^2 with 854 full and
+1,184 half adders, the flow's power estimate read 20 mW at the slow corner,
+and the flow took 15 CPU-min against 2.3 for the recombination alone (flow
+runs of 2026-12-22). Each tap is now the sum of shifts of its canonical
+signed digits, each stage keeps its two input parities in separate lines,
+and the guard bits between the stages were dropped, which leaves about
+50,000 um^2 after synthesis. With a site of cell padding the flow takes
+5.6 CPU-min.
+
+7.2 Unknown outputs read on every clock
+---------------------------------------
+The back end's testbench counted every clock of every case as an unknown
+output, with no unknown bit in any output. Icarus read $isunknown of the
+38-bit concatenation of both words and valids as true, and does so for any
+concatenation wider than 32 bits. Each output is now tested alone.

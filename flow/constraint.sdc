@@ -1,7 +1,7 @@
 # ==============================================================================
-# constraint.sdc   recombination at 20 MHz
+# constraint.sdc   back end at 20 MHz
 # ==============================================================================
-current_design recombine
+current_design backend
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -29,8 +29,8 @@ set_input_delay -clock p1d -min 8.0 $codes
 # ------------------------------------------------------------------------------
 # Reset, pins and output word
 # ------------------------------------------------------------------------------
-# The host's registers on P1D drive the reset and the pins and take the word,
-# with half a period given to each side.
+# The host's registers on P1D drive the reset and the pins and take both
+# words, with half a period given to each side.
 set host_inputs [get_ports {rst alpha_hat[*] beta_hat[*]}]
 set_input_delay -clock p1d -max 25.0 $host_inputs
 set_input_delay -clock p1d -min 1.0 $host_inputs

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ==============================================================================
-# run.sh   stock OpenROAD flow of the recombination on sky130hd
+# run.sh   stock OpenROAD flow of the back end on sky130hd
 # ==============================================================================
 # Usage: flow/run.sh [WORK]   (default build/flow, emptied first)
 set -euo pipefail

@@ -1,5 +1,5 @@
 # ==============================================================================
-# sta.tcl   routed recombination timed at one corner
+# sta.tcl   routed back end timed at one corner
 # ==============================================================================
 # Run by benches/logic_flow.py with STA_LIBERTY, STA_RULES, STA_ODB, STA_SDC
 # and STA_OUT set, one corner a session.

@@ -2,8 +2,9 @@
 # ==============================================================================
 # write_cases.py   recombination test cases from the modulator
 # ==============================================================================
-"""Writes tests/cases/recombine_*.txt, one clock a line, for the recombination
-testbench. The expected words come from amants.codes.recombine."""
+"""Writes tests/cases/*.txt, one clock a line, for the testbench of the
+recombination and the decimation filter. The expected 20 MS/s words come from
+amants.codes.recombine, and the decimated words from amants.decimator."""
 
 import argparse
 import sys
@@ -14,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from amants.codes import VREF, recombine  # noqa: E402
+from amants import decimator  # noqa: E402
+from amants.codes import VREF, recombine, words  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Modulator
@@ -33,8 +35,9 @@ PIN_FRACTION_BITS = 6
 DESIGN_PIN        = 0x80
 WORD_BITS         = 18
 OUTPUT_DELAY      = 1
+DECIMATED_DELAY   = 5
 RESET_CYCLES      = 2
-HEADER            = "# rst y1d c f alpha_hat beta_hat valid y"
+HEADER            = "# rst y1d c f alpha_hat beta_hat valid y dec_valid dec"
 
 
 class CaseError(ValueError):
@@ -78,15 +81,47 @@ def pin_text(row):
 # ------------------------------------------------------------------------------
 def reset_lines(cycles):
     """Reset with every other input unknown, which the reset must override."""
-    return ["1 xx xxx " + "x" * 15 + " xx xx 0 0"] * cycles
+    return ["1 xx xxx " + "x" * 15 + " xx xx 0 0 0 0"] * cycles
 
 
-def stream_lines(codes, alpha_pin=DESIGN_PIN, beta_pin=DESIGN_PIN, rng=None, y1_slip=False):
+def decimated_lines(recombined, length, disturbed=()):
+    """dec_valid and dec of each line: decimated word m is registered at line
+    4m + 3 + DECIMATED_DELAY and held, and flagged when its span is complete."""
+    result = decimator.decimate(recombined)
+    complete = decimator.complete(len(result.words), disturbed)
+    fields, held = [], 0
+    strobes = {decimator.FACTOR * m + decimator.FACTOR - 1 + DECIMATED_DELAY: m for m in range(len(result.words))}
+    for line in range(length):
+        m = strobes.get(line)
+        flagged = m is not None and complete[m]
+        if flagged:
+            held = int(result.words[m])
+        fields.append(f"{int(flagged)} {held}")
+    return fields
+
+
+def stream_lines(codes, alpha_pin=DESIGN_PIN, beta_pin=DESIGN_PIN, rng=None, y1_slip=False, changes=()):
     """Lines of one stream after a reset. Codes n are captured at line n, and
-    the word of codes n - 1 and n is expected OUTPUT_DELAY clocks later."""
+    the word of codes n - 1 and n is expected OUTPUT_DELAY clocks later. Each
+    of changes, (line, alpha_pin, beta_pin), moves the pins at its line."""
     y1, coarse, fine = (np.asarray(codes[key], int) for key in ("y1", "coarse", "fine"))
-    volts = recombine(y1, coarse, fine, pin_value(alpha_pin), pin_value(beta_pin))
-    words = to_word(volts, alpha_pin, beta_pin)
+    alpha_lines = np.full(len(y1), alpha_pin)
+    beta_lines = np.full(len(y1), beta_pin)
+    disturbed = []
+    if not changes:
+        volts = recombine(y1, coarse, fine, pin_value(alpha_pin), pin_value(beta_pin))
+        recombined = to_word(volts, alpha_pin, beta_pin)
+        if not np.array_equal(recombined, words(y1, coarse, fine, alpha_pin, beta_pin)):
+            raise CaseError("the integer recombination differs from the recombined volts")
+    else:
+        # code n is weighed with the pins of line n + 1, so the word of line
+        # n + 2 spans a change at line n + 1
+        for line, alpha_lines[line:], beta_lines[line:] in changes:
+            disturbed.append(line - 2)
+        alpha_codes = np.append(alpha_lines[1:], alpha_lines[-1])
+        beta_codes = np.append(beta_lines[1:], beta_lines[-1])
+        recombined = words(y1, coarse, fine, alpha_codes, beta_codes)
+    decimated = decimated_lines(recombined, len(y1), disturbed)
 
     # a one-sample slip of Y1 at the pins, checked against the aligned words
     if y1_slip:
@@ -100,9 +135,9 @@ def stream_lines(codes, alpha_pin=DESIGN_PIN, beta_pin=DESIGN_PIN, rng=None, y1_
     for n in range(len(y1)):
         index = n - 1 - OUTPUT_DELAY
         valid = index >= 0
-        word = words[index] if valid else 0
+        word = recombined[index] if valid else 0
         lines.append(f"0 {pin_text(y1_pins[n])} {pin_text(coarse_pins[n])} {pin_text(fine_pins[n])} "
-                     f"{alpha_pin:02x} {beta_pin:02x} {int(valid)} {word}")
+                     f"{alpha_lines[n]:02x} {beta_lines[n]:02x} {int(valid)} {word} {decimated[n]}")
     return lines
 
 
@@ -129,6 +164,25 @@ def random_codes(length, rng):
     }
 
 
+PIN_CHANGES = ((300, 0x7E, 0x83), (401, 0xC0, 0x40), (502, 0x80, 0x80), (603, 0x40, 0xFF),
+               (704, 0xFF, 0xFF), (705, 0x80, 0x80))
+
+
+def extreme_codes(sign, node):
+    """Codes that drive the first stage's output or the decimated word to its
+    largest value of one sign, led and followed by idle codes so that the
+    value is decimated and every word that it reaches is flagged."""
+    if node == "middle":
+        taps = decimator.FIRST / 2 ** decimator.taps.HB1_BITS
+    else:
+        taps = decimator.impulse_response()
+    codes = decimator.extreme_codes(taps, sign)
+    lead = -len(taps) % decimator.FACTOR + decimator.SPAN + 1
+    idle = {"y1": 0, "coarse": 0, "fine": 0}
+    return {key: np.concatenate((np.full(lead, idle[key]), value, np.full(decimator.SPAN + 8, idle[key])))
+            for key, value in codes.items()}
+
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
@@ -145,6 +199,14 @@ def cases():
     extreme = []
     for alpha_pin, beta_pin in ((0xFF, 0xFF), (0x01, 0xFF), (0xFF, 0x01)):
         extreme += reset_lines(RESET_CYCLES) + stream_lines(random_codes(200, rng), alpha_pin, beta_pin)
+
+    largest = []
+    for alpha_pin, beta_pin in ((DESIGN_PIN, DESIGN_PIN), (0xFF, 0xFF)):
+        for node in ("middle", "output"):
+            for sign in (1, -1):
+                largest += reset_lines(RESET_CYCLES) + stream_lines(extreme_codes(sign, node), alpha_pin, beta_pin)
+
+    long_sine = sine_codes(-3, 37, 2048)
 
     return {
         "sine": ("-3 dBFS sine, 13 cycles in 512 samples, design pins",
@@ -163,6 +225,14 @@ def cases():
                   interrupted),
         "slip_y1": ("-3 dBFS sine with Y1 one sample late at the pins, aligned words expected",
                     reset_lines(RESET_CYCLES) + stream_lines(main, y1_slip=True)),
+        "decimated_sine": ("-3 dBFS sine, 37 cycles in 2048 samples, design pins",
+                           reset_lines(RESET_CYCLES) + stream_lines(long_sine)),
+        "largest_values": ("codes that drive the first stage and the decimated word to their largest "
+                           "values of each sign, design pins and ff/ff",
+                           largest),
+        "pin_changes": ("-3 dBFS sine with the pins moved at lines 300, 401, 502 and 603, one line in each "
+                        "decimation phase, then at 704 and again at 705",
+                        reset_lines(RESET_CYCLES) + stream_lines(long_sine, changes=PIN_CHANGES)),
     }
 
 
@@ -179,7 +249,7 @@ def main():
 
     stale = []
     for name, (description, lines) in cases().items():
-        path = args.out / f"recombine_{name}.txt"
+        path = args.out / f"logic_{name}.txt"
         text = case_text(description, lines)
         if args.check:
             if not path.exists() or path.read_text() != text:

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from amants import decimator
 from amants.codes import recombine, thermometer
 from loading import ROOT, load
 
@@ -96,10 +97,42 @@ def test_reset_lines_leave_the_data_unknown():
     (line,) = write_cases.reset_lines(1)
     assert fields(line)[0] == "1"
     assert set("".join(fields(line)[1:6])) == {"x"}
-    assert fields(line)[6:] == ["0", "0"]
+    assert fields(line)[6:] == ["0", "0", "0", "0"]
 
 
 def test_committed_cases_are_current():
     for name, (description, lines) in write_cases.cases().items():
-        path = ROOT / "tests" / "cases" / f"recombine_{name}.txt"
+        path = ROOT / "tests" / "cases" / f"logic_{name}.txt"
         assert path.read_text() == write_cases.case_text(description, lines), path.name
+
+
+# ------------------------------------------------------------------------------
+# Decimated words
+# ------------------------------------------------------------------------------
+def decimated(lines):
+    return [(int(fields(line)[8]), int(fields(line)[9])) for line in lines]
+
+
+def test_decimated_words_follow_their_last_word_by_the_latency():
+    stream = write_cases.sine_codes(-3, 7, 256)
+    lines = decimated(write_cases.stream_lines(stream))
+    strobes = [n for n, (flag, _) in enumerate(lines) if flag]
+    # word i at line i + 2, decimated word m at line 4m + 8, flagged from m = 11
+    assert strobes[:3] == [52, 56, 60]
+    recombined = write_cases.to_word(recombine(stream["y1"], stream["coarse"], stream["fine"]), 0x80, 0x80)
+    assert lines[52][1] == decimator.decimate(recombined).words[11]
+    assert lines[53] == (0, lines[52][1])
+
+
+@pytest.mark.parametrize("line", [300, 301, 302, 303])
+def test_flagged_words_after_a_pin_change_match_a_clean_stream(line):
+    stream = write_cases.sine_codes(-3, 37, 600)
+    changed = decimated(write_cases.stream_lines(stream, changes=[(line, 0x7E, 0x83)]))
+    clean = decimated(write_cases.stream_lines(stream, 0x7E, 0x83))
+    # the word of line n + 2 is the one disturbed, so decimated words from
+    # line n + 3 on reach it, and the first flagged one starts after it
+    after = [n for n, (flag, _) in enumerate(changed) if flag and n >= line + 3]
+    assert line + 50 <= after[0] <= line + 53
+    assert all(changed[n] == clean[n] for n in after)
+    assert all(flag == 0 for flag, _ in changed[line + 3:after[0]])
+    assert changed[:line + 3] == decimated(write_cases.stream_lines(stream))[:line + 3]

@@ -1,5 +1,5 @@
 // ==============================================================================
-// recombine_tb.sv   self-checking testbench of the recombination
+// backend_tb.sv   self-checking testbench of recombination and decimation
 // ==============================================================================
 // One case file a run (+case=FILE). Each line is one clock: the inputs are
 // applied at the falling edge before a P1D rise, and the outputs are compared
@@ -7,7 +7,7 @@
 
 `timescale 1ns / 1ps
 
-module recombine_tb;
+module backend_tb;
 
   localparam real PERIOD = 50.0;
 
@@ -20,8 +20,10 @@ module recombine_tb;
   logic        [7:0]  beta_hat;
   logic signed [17:0] y;
   logic               valid;
+  logic signed [17:0] dec;
+  logic               dec_valid;
 
-  recombine dut (.*);
+  backend dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -41,21 +43,32 @@ module recombine_tb;
   logic        [7:0]  beta_next;
   logic               valid_expected;
   logic signed [17:0] y_expected;
+  logic               dec_valid_expected;
+  logic signed [17:0] dec_expected;
   logic               pending = 1'b0;
 
-  int cycles          = 0;
-  int failures        = 0;
-  int unknown_outputs = 0;
+  int cycles            = 0;
+  int failures          = 0;
+  int decimate_failures = 0;
+  int unknown_outputs   = 0;
 
   task automatic compare();
     cycles++;
-    if ($isunknown({y, valid}))
+    // Icarus reads any concatenation wider than 32 bits as unknown, so each
+    // output is tested alone
+    if ($isunknown(y) || $isunknown(valid) || $isunknown(dec) || $isunknown(dec_valid))
       unknown_outputs++;
     if (valid !== valid_expected || y !== y_expected) begin
       failures++;
       if (failures <= 5)
         $display("mismatch at cycle %0d: valid %b y %0d, expected valid %b y %0d",
                  cycles, valid, y, valid_expected, y_expected);
+    end
+    if (dec_valid !== dec_valid_expected || dec !== dec_expected) begin
+      decimate_failures++;
+      if (decimate_failures <= 5)
+        $display("decimated mismatch at cycle %0d: dec_valid %b dec %0d, expected dec_valid %b dec %0d",
+                 cycles, dec_valid, dec, dec_valid_expected, dec_expected);
     end
   endtask
 
@@ -82,10 +95,11 @@ module recombine_tb;
       if (pending)
         compare();
 
-      fields = $sscanf(line, "%b %b %b %b %h %h %b %d", rst_next, y1d_next, c_next, f_next,
-                       alpha_next, beta_next, valid_expected, y_expected);
-      if (fields != 8)
-        $fatal(1, "%s line %0d: %0d fields read, 8 expected", path, line_number, fields);
+      fields = $sscanf(line, "%b %b %b %b %h %h %b %d %b %d", rst_next, y1d_next, c_next, f_next,
+                       alpha_next, beta_next, valid_expected, y_expected, dec_valid_expected,
+                       dec_expected);
+      if (fields != 10)
+        $fatal(1, "%s line %0d: %0d fields read, 10 expected", path, line_number, fields);
       if ($isunknown(rst_next))
         $fatal(1, "%s line %0d: reset must be 0 or 1", path, line_number);
 
@@ -105,8 +119,8 @@ module recombine_tb;
     if (cycles == 0)
       $fatal(1, "%s holds no clock lines", path);
 
-    $display("case %s: cycles %0d, failures %0d, unknown outputs %0d",
-             path, cycles, failures, unknown_outputs);
+    $display("case %s: cycles %0d, failures %0d, decimate failures %0d, unknown outputs %0d",
+             path, cycles, failures, decimate_failures, unknown_outputs);
     $finish;
   end
 

@@ -19,6 +19,7 @@ so the output error is that of a 6-bit quantizer shaped to second order.
  ladder (16 x res_high_po) --> thresholds     bias mirror (IBIAS) --> OTAs, preamplifiers
  clockgen, daclogic (sky130_fd_sc_hd cells) --> phases, strobes, switch drives, Y1D register
  Y1D, C, F --> recombination: Y = Y1*VREF + (1 - 1/z)(c + f/beta)/alpha,  alpha = beta = 2
+           --> decimation by 4: half band 20 -> 10 MS/s, half band 10 -> 5 MS/s --> 5 MS/s word
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, on the kit's 1.8 V
@@ -58,6 +59,11 @@ The top cell `amants` has the following ports.
 | C2..C0 | output | coarse code, thermometer |
 | F14..F0 | output | fine code, thermometer |
 | P1D | output | capture clock: Y1D, C and F are read together at its rise |
+
+The back end (`rtl/backend.sv`, the recombination and the decimation filter)
+takes Y1D, C and F at the P1D rise with the pins alpha_hat and beta_hat, and
+gives the 20 MS/s recombined word and the 5 MS/s decimated word, each with
+its valid; its ports and timing are in the datasheet, sections 7 and 8.
 
 ## 3. Results
 
@@ -184,8 +190,10 @@ make layout     # the first integrator's GDS in build/gds
 make extraction # its extraction with the fingers joined, for the modulator's benches
 make test       # what CI runs: the measurement tests, the layout, then both sign-off runs
 make crossings  # each block's shortest bench at the corner crossings, outside CI
-make logic      # the recombination's Icarus testbench on the model's code streams
-make flow       # the recombination through the kit's stock OpenROAD flow, timed
+make logic      # the back end's Icarus testbench on the model's code streams
+make flow       # the back end through the kit's stock OpenROAD flow, timed
+make decimation # the decimation filter's figures from its bit-true model
+make taps       # rewrites the filter's integer taps
 make cases      # rewrites the testbench's cases from the model
 ```
 
@@ -207,14 +215,19 @@ residue figure and the decision check) live in `amants/` with their tests in
 `tests/`. The model bench (`benches/model_bench.py`) runs the block decks of
 `benches/model/` on the corner's netlist through `benches/model_blocks.py`
 and then the model; the whole bench (`benches/whole_run.py`) runs
-`benches/whole.sp` and replays the model's stage 1 on it. The recombination
-is `rtl/recombine.sv`, with its Icarus testbench in `rtl/tb/`, its cases in
+`benches/whole.sp` and replays the model's stage 1 on it. The back end is
+`rtl/backend.sv`, which holds the recombination (`rtl/recombine.sv`) and the
+decimation filter (`rtl/decimate.sv`, with its taps in
+`rtl/decimate_taps.sv` and `amants/taps.py`, both written by
+`scripts/write_taps.py`). Its Icarus testbench is in `rtl/tb/`, its cases in
 `tests/cases/` (written by `scripts/write_cases.py` from the model) and its
-flow in `flow/`. ngspice, Icarus, Yosys, OpenROAD with the flow in
+flow in `flow/`. The filter's bit-true model is `amants/decimator.py`, and
+the decimation bench (`benches/decimation_bench.py`) prints its figures. ngspice, Icarus, Yosys, OpenROAD with the flow in
 `$FLOW_HOME`, Python 3 with NumPy and the klayout module, and pytest are
 needed; `.ci/run` installs the Python packages. `doc/tables.py` and
 `doc/plots.py` (which needs matplotlib) write the datasheet's tables and
-curves from a sign-off run.
+curves from a sign-off run, and `doc/plots_decimation.py` the filter's
+curves from its model.
 
 ## 5. Run time
 
@@ -283,8 +296,9 @@ open until CI meets the 30-minute aim on two cores.
 ## 6. Documents
 
 - Amants MASH 1-1 delta-sigma modulator, datasheet (`doc/datasheet.rst`): the
-  IP's pins, characteristics over corners, error budget, model and
-  recombination logic, each figure marked model, schematic or extraction.
+  IP's pins, characteristics over corners, error budget, model,
+  recombination logic and decimation filter, each figure marked model,
+  schematic, extraction, logic or flow.
 - Amants design review of the plan (`doc/design_review.rst`): the findings of the plan's
   reviews, their fixes and the tests or runs that cover them.
 - Amants design failures (`doc/failures.rst`): each design failure met, with
