@@ -17,6 +17,7 @@ with the fine flash deciding F on W. The ratios are 8, 4, 1/2 and 1/16 when
 drawn exactly. The output is recombined with the design values of alpha and
 beta, so any analog gain that misses them leaks E1."""
 
+from bisect import bisect_left
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -144,28 +145,54 @@ def simulate(x, params=IDEAL, seed=None, warmup=64):
     fine_levels = [t + o for t, o in zip(FINE_THRESHOLDS, p.fine_offsets)]
     fine_weights = [p.vref2 * ratio for ratio in r.fine]
     coarse_weights = [p.vref2 * ratio for ratio in r.coarse]
-    length = len(stimulus)
-    y1_out, coarse_out, fine_out = (np.empty(length, int) for _ in range(3))
-    v1_out, w_out, d_out = np.empty(length), np.empty(length), np.empty(length)
 
+    # The loop below is the model's cost, so each decision's thresholds are
+    # taken out of it. The fine DAC's value for each count of ones is summed
+    # in the loop's own order, so every result is the same to the last bit.
+    low, high = (t + o for t, o in zip(Q1_THRESHOLDS, p.q1_offsets))
+    coarse_levels = {y1: [(u + 1.6 * y1) / 4 + o for u, o in zip(COARSE_RESIDUE_THRESHOLDS, p.coarse_offsets)]
+                     for y1 in (-1, 0, 1)}
+    fine_values = []
+    for count in range(len(fine_levels) + 1):
+        value = 0.0
+        for k, weight in enumerate(fine_weights):
+            if k < count:
+                value += weight
+            else:
+                value -= weight
+        fine_values.append(value)
+    ordered = all(a < b for a, b in zip(fine_levels, fine_levels[1:]))
+
+    y1_out, coarse_out, fine_out, v1_out, w_out, d_out = [], [], [], [], [], []
     v1, w, f_prev = 0.0, 0.0, 0.0
-    for n, value in enumerate(stimulus.tolist()):
-        y1 = quantize_q1(v1, p)
-        coarse = quantize_coarse(v1, y1, p)
+    for value in stimulus.tolist():
+        y1 = 1 if v1 > high else (-1 if v1 < low else 0)
+        coarse = sum(v1 > level for level in coarse_levels[y1])
         d = r.v1 * v1 - r.y1 * p.vref2 * y1
         for k, weight in enumerate(coarse_weights):
             d -= weight if k < coarse else -weight
         w = p.hold * w - p.fine * f_prev + p.gain2 * d + p.d3 * d ** 3 + p.offset2
-        fine, f_prev = 0, 0.0
-        for level, weight in zip(fine_levels, fine_weights):
-            if w > level:
-                fine += 1
-                f_prev += weight
-            else:
-                f_prev -= weight
-        y1_out[n], coarse_out[n], fine_out[n], v1_out[n], w_out[n], d_out[n] = y1, coarse, fine, v1, w, d
+        if ordered:
+            fine = bisect_left(fine_levels, w)
+            f_prev = fine_values[fine]
+        else:
+            fine, f_prev = 0, 0.0
+            for level, weight in zip(fine_levels, fine_weights):
+                if w > level:
+                    fine += 1
+                    f_prev += weight
+                else:
+                    f_prev -= weight
+        y1_out.append(y1)
+        coarse_out.append(coarse)
+        fine_out.append(fine)
+        v1_out.append(v1)
+        w_out.append(w)
+        d_out.append(d)
         v1 = stage1_step(v1, value, y1, p)
 
+    y1_out, coarse_out, fine_out = (np.array(v, dtype=int) for v in (y1_out, coarse_out, fine_out))
+    v1_out, w_out, d_out = (np.array(v, dtype=float) for v in (v1_out, w_out, d_out))
     keep = slice(warmup, None)
     return {"y1": y1_out[keep], "coarse": coarse_out[keep], "fine": fine_out[keep],
             "v1": v1_out[keep], "u": 4 * v1_out[keep] - 1.6 * y1_out[keep], "w": w_out[keep],
