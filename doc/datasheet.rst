@@ -410,8 +410,8 @@ coherent tones up to 1.243 MHz, plus the taps' own peak-to-peak ripple, since
 the tones can miss its extremes. The overflow count covers the streams that
 drive HB1's output and the decimated word to their largest values of each
 sign, and 4096 random codes, at the pins 80/80, FF/FF, 01/FF and FF/01. The
-figures below are from the decimation bench, logic bench and flow script
-run on the working tree on 2026-12-22.
+figures below are from the clean-clone CI run of commit a1776dd on
+2026-12-22, whose decimation bench, logic bench and flow script gave them.
 
 =================================================  =============  ==========  ======
 figure                                             value          limit       source
@@ -469,7 +469,8 @@ The first integrator's layout is shown below.
 ==============
 
 The items below stand in the project's pending list with their analysis.
-Their figures are from the run of section 4, except start-up at the
+Their figures are from the run of section 4, except the run time, which is
+from the clean-clone CI run of commit a1776dd, and start-up at the
 crossings, which is from ``make crossings`` on the circuits of commit
 52b4a72, run on 2026-12-22.
 
@@ -479,7 +480,8 @@ item                state
 transfer            stage-2 transfer 0.60 to 1.44 % against 0.5 % (schematic)
 transfer_mismatch   0.20 to 6.45 % over 20 mismatch samples against 0.5 %
                     (schematic)
-whole run time      CI takes 34 minutes on 8 cores and 169 CPU-min in all
+whole run time      CI takes 28 minutes on 8 cores and 149 CPU-min in all
+                    (clean-clone CI run of commit a1776dd)
 residue margin      the review's 0.8 LSB design target for the residue row
                     is missed at ss_cold (0.961 LSB, limit 1; extraction;
                     0.865 in the clean-clone run of commit e2f7b83)
@@ -488,7 +490,7 @@ startup_crossings   outside CI, start-up reads 3.50 us at the crossings
                     (extraction; Amants corner crossings, 'Misses')
 ==================  ==========================================================
 
-The whole run takes 22 to 27 minutes a corner of wall time in the CI run,
-and the CI run 34 minutes on 8 cores and 169 CPU-min in all, about 84
-minutes on the 2-core machines CI may have, against the specification's aim
-of 30 minutes.
+The whole run takes 19 to 22 minutes a corner of wall time in the
+clean-clone CI run of commit a1776dd, and that CI run 28 minutes on 8 cores
+and 149 CPU-min in all, about 75 minutes on the 2-core machines CI may have,
+against the specification's aim of 30 minutes.

@@ -436,8 +436,9 @@ make a figure or a document wrong, low is a matter of clarity.
        the filter leaves the word taken with a restart out of its count.
        The model states the rule as spans that hold no disturbed word.
      - ``logic_pin_changes`` case: changes in all four decimation phases
-       and a change lasting two clocks; a copy with the restart one clock
-       early fails 52 decimated words (run while building the case);
+       and a change lasting two clocks. Copies of the back end with the
+       restart one clock early and one clock late each fail 52 decimated
+       words there (Icarus runs of 2026-12-22);
        ``tests/test_cases.py`` checks flagged words after a change against
        a clean stream at the new pins.
    * - D2

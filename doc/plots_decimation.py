@@ -27,6 +27,15 @@ SIZE = (6.4, 3.6)
 FULL_SCALE_WORD = decimation_bench.DESIGN_PIN ** 2
 
 
+def finish(fig, ax, labels, path):
+    xlabel, ylabel, title = labels
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    fig.tight_layout()
+    fig.savefig(path, dpi=100)
+
+
 def response(folder):
     frequency = np.linspace(0, decimator.INPUT_RATE / 2, 4001)
     gain = 20 * np.log10(np.abs(decimator.response(frequency)) + 1e-12)
@@ -38,11 +47,9 @@ def response(folder):
     ax.axhline(-80, color="r", lw=0.8, ls="--")
     ax.set_xlim(0, 10)
     ax.set_ylim(-140, 5)
-    ax.set_xlabel("input frequency (MHz)")
-    ax.set_ylabel("gain (dB)")
-    ax.set_title("Decimation filter, HB1 and HB2 at 20 MS/s (bit-true taps)")
-    fig.tight_layout()
-    fig.savefig(folder / "decimation_response.png", dpi=100)
+    finish(fig, ax, ("input frequency (MHz)", "gain (dB)",
+                     "Decimation filter, HB1 and HB2 at 20 MS/s (bit-true taps)"),
+           folder / "decimation_response.png")
 
 
 def spectrum(folder):
@@ -56,11 +63,9 @@ def spectrum(folder):
     ax.plot(frequency / 1e6, level, lw=0.6)
     ax.set_xlim(0, decimator.OUTPUT_RATE / 2e6)
     ax.set_ylim(-160, 5)
-    ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("dBFS (Hann)")
-    ax.set_title("Decimated words at 5 MS/s, -3 dBFS, model at design values")
-    fig.tight_layout()
-    fig.savefig(folder / "decimation_spectrum.png", dpi=100)
+    finish(fig, ax, ("frequency (MHz)", "dBFS (Hann)",
+                     "Decimated words at 5 MS/s, -3 dBFS, model at design values"),
+           folder / "decimation_spectrum.png")
 
 
 def main():

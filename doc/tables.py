@@ -62,7 +62,7 @@ def limit_text(row):
 
 def source_of(row):
     figure = row["figure"]
-    if figure.startswith("model."):
+    if figure.startswith(("model.", "decimation.")):
         return "model"
     if figure.startswith("logic_bench."):
         return "RTL"

@@ -67,28 +67,23 @@ its valid; its ports and timing are in the datasheet, sections 7 and 8.
 
 ## 3. Results
 
-The figures below come from the run of `bash .ci/run` on commit 52b4a72 in a
-clean clone with an empty HOME, whose `signoff run signoff/amants.toml` ended
-`SIGNOFF OPEN` (every failing row is in `signoff/pending`) and whose `signoff
-run signoff/integrator.toml` ended `SIGNOFF PASS`. No `../shared` lay
-beside that clone, so its lock check was not applicable; `signoff lock` in
-the working tree of the same commit printed `LOCK PASS`. A second
-clean-clone run, of commit 5e63fe4 (which changes only documents and pending
-texts) with `../shared` beside it, ended exit 0 in 34 min 13 s and 169 CPU-min
-with the same verdicts and figures and its lock check passed. A third, of
-commit e2f7b83 (OTA2's replica input joined into one two-finger instance,
-and OTA2's CMFB nodesets back at 0.72 V), ended exit 0 in 30 min 0 s and
-153.6 CPU-min (user 9,114 s, system 105 s) with the same verdicts. Its
-figures moved within the spread the fine codes show between runs (design
-failures, 'Fine codes depend on the charge tolerance'). The residue row read
-0.526, 0.595, 0.865 and 0.525 LSB, the model's SNDR 65.32, 64.95, 64.47 and
-65.08 dB, and the agreement 0.42, 0.98, 0.57 and 0.50 % at tt, ss_hot,
-ss_cold and ff_cold (residue and agreement from the extraction, SNDR from
-the model). Start-up, margins
-and power were unchanged, and the transfer read 0.60 to 1.44 %. The
-datasheet
-(`doc/datasheet.rst`) gives every row of that run with its source, the error
-budget and the model's parameters at each corner. In the whole, settle, stab,
+The figures below come from the run of `bash .ci/run` on commit a1776dd in a
+clean clone with an empty HOME and `../shared` beside it, which ended exit 0
+in 28 min 25 s and 148.9 CPU-min (user 8,815 s, system 121 s) on 8 cores. Its
+`signoff run signoff/amants.toml` ended `SIGNOFF OPEN`, with only the transfer
+and transfer_mismatch rows failing (both in `signoff/pending`), the lock check
+passed and all four planted faults caught, and its `signoff run
+signoff/integrator.toml` ended `SIGNOFF PASS`. The circuits are those of the
+earlier runs of commits 52b4a72 and e2f7b83; the settle benches now take a
+0.5 µs settled reference without a second parse, which moved their figures by less
+than 0.001 % against the row's 0.05 %, and the fine codes move between runs
+within their known spread (design failures, 'Fine codes depend on the charge
+tolerance'). The peak SNDR and the power off tt are read from the same run's
+model and whole benches, where they are printed but not judged. The datasheet
+(`doc/datasheet.rst`) gives every row of the earlier run of 52b4a72 with its
+source, the error budget and the model's parameters at each corner, and the
+decimation filter's figures from this run.
+In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
 Magic with its parallel fingers joined; those rows are marked extracted. The
 model's rows come from the Python model, parameterised at each corner by
@@ -104,15 +99,15 @@ whose power row is judged at tt alone.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.49 | 65.11 | 64.31 | 65.06 | met |
-| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 68.84 | 68.15 | 67.94 | 68.67 | met |
-| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.41 | 0.97 | 0.59 | 0.50 | met |
-| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 64.6 | 56.3 | 57.8 | 52.7 | met |
-| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.529 | 0.628 | 0.961 | 0.543 | met |
+| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.32 | 64.95 | 64.47 | 65.08 | met |
+| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 69.04 | 68.01 | 68.39 | 68.70 | met |
+| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.42 | 0.98 | 0.57 | 0.50 | met |
+| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 64.9 | 55.8 | 61.8 | 52.7 | met |
+| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.526 | 0.595 | 0.865 | 0.525 | met |
 | Q1 and coarse decisions over 30 mV wrong, count (whole, extracted, project row) | 0 | 0 | 0 | 0 | 0 | met |
 | power, mW (whole, extracted) | ≤ 10 at tt | 9.65 | 8.08 | 7.69 | 11.55 | met |
-| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0157 | 0.0078 | 0.0098 | 0.0040 | met |
-| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0157 | 0.0090 | 0.0098 | 0.0024 | met |
+| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0156 | 0.0089 | 0.0098 | 0.0027 | met |
+| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0156 | 0.0089 | 0.0098 | 0.0027 | met |
 | OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 68.5 | 66.9 | 62.2 | 64.6 | met |
 | OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 69.1 | 71.8 | 67.4 | 66.9 | met |
 | CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 75.8 | 74.5 | 73.6 | 86.4 | met |
@@ -125,7 +120,7 @@ whose power row is judged at tt alone.
 | OTA2 open-loop gain, dB (gain, project row) | ≥ 66 | 73.0 | 72.8 | 73.6 | 72.2 | met |
 | input switch HD3, full scale, dBc (bootlin, project row) | ≤ -80 | -106.9 | -106.7 | -111.5 | -96.9 | met |
 | smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.25 | 1.74 | 1.80 | 0.84 | met |
-| comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.05 | 4.78 | met |
+| comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.04 | 4.77 | met |
 
 The recombination logic's rows have no process corner; they were printed by
 the same run.
@@ -134,13 +129,30 @@ the same run.
 |---|---|---|---|
 | failing outputs of the Icarus bench against the model's cases (logic_bench) | 0 | 0 | met |
 | outputs unknown after reset (logic_bench) | 0 | 0 | met |
-| route violations of the routed block (logic_flow, sky130hd) | 0 | 0 | met |
-| setup slack at 20 MHz, slow corner, 5 % derate, ns (logic_flow) | ≥ 0 | 1.950 | met |
-| hold slack, slow corner, ns (logic_flow) | ≥ 0 | 0.788 | met |
-| setup slack, fast corner, ns (logic_flow) | ≥ 0 | 2.204 | met |
-| hold slack, fast corner, ns (logic_flow) | ≥ 0 | 0.115 | met |
+| route violations of the routed back end (logic_flow, sky130hd) | 0 | 0 | met |
+| setup slack at 20 MHz, slow corner, 5 % derate, ns (logic_flow) | ≥ 0 | 2.815 | met |
+| hold slack, slow corner, ns (logic_flow) | ≥ 0 | 0.150 | met |
+| setup slack, fast corner, ns (logic_flow) | ≥ 0 | 2.518 | met |
+| hold slack, fast corner, ns (logic_flow) | ≥ 0 | 0.047 | met |
 
 The bench's Y1 slip case fails, as it must.
+
+The decimation filter's rows are the project's own; they have no process
+corner and were printed by the same run. The first five come from the
+filter's bit-true model fed by the modulator model at its design values.
+
+| row (bench) | limit | figure | status |
+|---|---|---|---|
+| passband ripple of the whole chain, 0 to 1.25 MHz, dB (decimation) | ≤ 0.05 | 0.00141 | met |
+| rejection of the bands that fold onto the channel at 5 MS/s, dB (decimation) | ≥ 80 | 87.01 | met |
+| decimated SNDR less the in-band SNDR of the same codes, -3 dBFS, dB (decimation) | -0.2 to 0.2 | -0.026 | met |
+| the same at the level of peak SNDR, 0 dBFS, dB (decimation) | -0.2 to 0.2 | -0.011 | met |
+| sums and words outside their widths, largest streams at design and extreme pins (decimation) | 0 | 0 | met |
+| decimated words failing in the Icarus bench against the model (logic_bench) | 0 | 0 | met |
+
+The flow script also prints the routed back end's standard-cell area,
+56,188 µm², and the flow's power estimate at 20 MHz with OpenSTA's default
+switching activity, 6.16 and 9.16 mW at the slow and fast corners.
 
 The whole runs are noiseless transients of 4 + 128 periods of a -6 dBFS,
 781.25 kHz sine; power counts the supply and the four reference sources. On
@@ -177,8 +189,9 @@ capacitance; its layout fault (a dropped via row under the body taps) is
 caught by LVS. The comparator fault (its preamplifier pair at minimum size)
 is caught by the comparator row. The model's fault (one segment too many in
 C1's zero part, so that C1/Cf is 8.5) must fail the model's SNDR row, and
-the logic's fault (Y1 registered twice) must fail the logic bench; the CI
-run caught all three faults of the modulator's configuration.
+the logic's fault (Y1 registered twice) must fail the logic bench, and the
+filter's fault (HB2 truncating in place of rounding) its logic row; the CI
+run caught all four faults of the modulator's configuration.
 
 ## 4. Use
 
@@ -231,37 +244,56 @@ curves from its model.
 
 ## 5. Run time
 
-The clean-clone CI run of commit 52b4a72 (`/usr/bin/time -v bash .ci/run` on
-8 cores, empty HOME) took 33 min 31 s of wall time and 168.5 CPU-min (user
-9,996 s, system 114 s). For part of it, up to two runs of the corner
-crossings' stability, transfer, gain and start-up benches ran beside it at
-low priority. A 2-core machine
-would need about 84 minutes for the same work (77 minutes by the 153.6
-CPU-min of the later run of e2f7b83, see section 3), within CI's 120 but not the
-specification's aim of 30 minutes. The earlier clean-clone runs, of commits
-67875a6, ca65c7f and 70c4197 (before OTA2's loads and its new common-mode
-loop), took 26 to 35 minutes and 135 to 180 CPU-min. The table below gives
-each bench's share as the sum of its runs' wall times in the run of
-52b4a72, read from the run folders. The runs went eight at a time, one
-ngspice thread each, so a wall time is close to the run's CPU time; the
-whole and model benches run two ngspice processes side by side and use up
-to twice their wall time in CPU.
+The clean-clone CI run of commit a1776dd (`/usr/bin/time -v bash .ci/run` on
+8 cores, empty HOME) took 28 min 25 s of wall time and 148.9 CPU-min (user
+8,815 s, system 121 s). A 2-core machine would need about 75 minutes for
+the same work, within CI's 120 but not the specification's aim of 30
+minutes. The runs of commits 52b4a72 and e2f7b83, before the decimation
+filter, took 33 min 31 s and 30 min 0 s, and 168.5 and 153.6 CPU-min; the
+earlier runs of commits 67875a6, ca65c7f and 70c4197 (before OTA2's loads
+and its new common-mode loop) took 26 to 35 minutes and 135 to 180 CPU-min.
+The table below gives each bench's share as the sum of its runs' wall times
+in the run of a1776dd, read from the run folders. The runs went eight at a
+time, one ngspice thread each, so a wall time is close to the run's CPU
+time; the whole and model benches run two ngspice processes side by side
+and use up to twice their wall time in CPU, and the flow runs two threads.
 
 | bench | runs | minutes | aim, CPU-min |
 |---|---|---|---|
-| whole | 4 | 97.8 (22.3 to 26.9 a corner) | 110 |
-| model, and its planted fault | 4 + 4 | 11.5 + 3.5 | 24 |
-| comp, and its planted fault | 160 + 160 | 6.3 + 5.2 | 20 |
-| startup | 4 | 7.3 | 16 |
-| xfer (4 corners and 20 samples) | 24 | 9.3 | 12 |
-| integrator's own settle | 4 | 13.8 | 12 |
-| stab | 4 | 11.2 | 8 |
-| settle | 4 | 8.5 | 6 |
-| bootlin | 4 | 4.0 | 4 |
-| logic_flow, logic_bench, noise, gain, clocks | 14 | 3.1 | 8 |
+| whole | 4 | 82.1 (18.8 to 22.2 a corner) | 110 |
+| model, and its planted fault | 4 + 4 | 10.0 + 3.2 | 24 |
+| comp, and its planted fault | 160 + 160 | 5.7 + 5.5 | 20 |
+| startup | 4 | 5.8 | 16 |
+| xfer (4 corners and 20 samples) | 24 | 6.3 | 12 |
+| integrator's own settle | 4 | 12.0 | 12 |
+| stab | 4 | 9.0 | 8 |
+| settle | 4 | 7.6 | 6 |
+| bootlin | 4 | 4.3 | 4 |
+| logic_flow (two threads) | 1 | 4.3 | 8 |
+| decimation, logic_bench, noise, gain, clocks, and two logic faults | 16 | 0.5 | 1 |
 
-The integrator's own settle, stab and settle are over their aims in this
-run; all together the run stays within the 220 CPU-min of the aim.
+The decimation filter brought the back end's flow from about 2.4 to 5.7
+CPU-min (a flow run of 2026-12-22 on the working tree, measured with
+/usr/bin/time). Three changes of the same commits take time off the
+modulator's benches with no figure moved beyond its resolution, measured on
+an idle machine at tt: the settle benches set their 0.5 us reference on the
+clock source instead of parsing the netlist again (the modulator's settle
+from 64 to 55 CPU-s a corner, which also shortened its reference from 2 us,
+and the integrator's own from 72 to 66), the comparator's search covers
++-100 mV in 11 runs instead of +-200 mV in 12, with the same 0.1 mV steps
+and the same trip points (40 samples at tt from 80 to 73 CPU-s, for the
+bench and its planted fault), and the model takes its decision thresholds
+out of its sample loop (the model bench's Python from 11.3 to 8.2 CPU-s a
+corner, for the bench and its planted fault, with the same results to the
+last bit). Together these take about 2.3 CPU-min off a run against the
+flow's 3.3, so by these measurements the decimation filter adds about
+1 CPU-min to a run. The whole CI run's total fell from 153.6 to 148.9
+CPU-min between the clean-clone runs of e2f7b83 and a1776dd, a fall that
+lies within the spread of the whole runs between CI runs (82.1 against
+88.4 minutes).
+
+The stability and settle benches are over their aims in this run; all
+together the run stays within the 220 CPU-min of the aim.
 
 The whole-modulator bench integrates with Gear at a 0.25 ns step limit,
 chosen against runs at half the step (design failures, 'Coarse codes wrong
@@ -283,8 +315,9 @@ lost its separate operating points, the comparator search alters W on its
 sources at a 0.5 ns step limit, and the integrator's own settle takes a
 0.5 µs settled reference; each moved its figure by less than its
 resolution. Each bench's minutes in the configurations are about three
-times its slowest run. The recombination's flow took about 2 minutes of
-wall time, and its Icarus bench a few seconds.
+times its slowest run. The back end's flow took about 4 minutes of wall
+time on two threads, and its Icarus bench and the decimation bench a few
+seconds each.
 
 The clean-clone CI runs of commits 0020c7f and f57301f took 87 minutes and
 484 CPU-min on the same kind of machine, when the whole runs took 47 to 63
