@@ -430,7 +430,9 @@ power estimate at 20 MHz, slow and fast corners    6.16, 9.16 mW  none        fl
 =================================================  =============  ==========  ======
 
 The power is the flow's estimate from OpenSTA with its default switching
-activity, not a simulation of the modulator's codes.
+activity, not a simulation of the modulator's codes. It is not part of the
+power row of section 4, which counts the modulator's supply and reference
+sources.
 
 The filter's magnitude response at the input rate, with the folded bands
 shaded, is shown below.

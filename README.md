@@ -152,7 +152,8 @@ filter's bit-true model fed by the modulator model at its design values.
 
 The flow script also prints the routed back end's standard-cell area,
 56,188 µm², and the flow's power estimate at 20 MHz with OpenSTA's default
-switching activity, 6.16 and 9.16 mW at the slow and fast corners.
+switching activity, 6.16 and 9.16 mW at the slow and fast corners; the
+modulator's power row does not count it.
 
 The whole runs are noiseless transients of 4 + 128 periods of a -6 dBFS,
 781.25 kHz sine; power counts the supply and the four reference sources. On
