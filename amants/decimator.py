@@ -8,9 +8,10 @@ decimated word, both counted from the last reset,
     v[j] = round( sum_a h1[a] x[2j + 1 - a] / 2^(B1 - G) )
     y[m] = round( sum_b h2[b] v[2m + 1 - b] / 2^(B2 + G) )
 
-where h1 and h2 are the integer taps over 2^B1 and 2^B2, G guard bits are
-kept between the stages, x and v are zero before the first word, and round
-adds one half and takes the floor. y[m] is complete when its span of 47
+where h1 and h2 are the integer taps over 2^B1 and 2^B2, G is the number of
+guard bits kept between the stages (none, since the first stage's rounding
+costs under 0.03 dB of SNDR), x and v are zero before the first word, and
+round adds one half and takes the floor. y[m] is complete when its span of 47
 words lies after the reset and holds no word that a pin change disturbed."""
 
 from dataclasses import dataclass

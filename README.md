@@ -82,7 +82,9 @@ tolerance'). The peak SNDR and the power off tt are read from the same run's
 model and whole benches, where they are printed but not judged. The datasheet
 (`doc/datasheet.rst`) gives every row of the earlier run of 52b4a72 with its
 source, the error budget and the model's parameters at each corner, and the
-decimation filter's figures from this run.
+decimation filter's figures from this run. A second clean-clone run, of commit
+c39ba18 (documents only after a1776dd), ended exit 0 in 28 min 23 s and
+150.0 CPU-min with the same verdicts and every figure the same.
 In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
 Magic with its parallel fingers joined; those rows are marked extracted. The
