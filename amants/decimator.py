@@ -5,13 +5,12 @@
 5 MS/s. With x the recombined word, v the first stage's output and y the
 decimated word, both counted from the last reset,
 
-    v[j] = round( sum_a h1[a] x[2j + 1 - a] / 2^(B1 - G) )
-    y[m] = round( sum_b h2[b] v[2m + 1 - b] / 2^(B2 + G) )
+    v[j] = round( sum_a h1[a] x[2j + 1 - a] / 2^B1 )
+    y[m] = round( sum_b h2[b] v[2m + 1 - b] / 2^B2 )
 
-where h1 and h2 are the integer taps over 2^B1 and 2^B2, G is the number of
-guard bits kept between the stages (none, since the first stage's rounding
-costs under 0.03 dB of SNDR), x and v are zero before the first word, and
-round adds one half and takes the floor. y[m] is complete when its span of 47
+where h1 and h2 are the integer taps over 2^B1 and 2^B2, x and v are zero
+before the first word, and round adds one half and takes the floor. v keeps
+no guard bits, because its rounding costs under 0.03 dB of SNDR. y[m] is complete when its span of 47
 words lies after the reset and holds no word that a pin change disturbed."""
 
 from dataclasses import dataclass
@@ -24,7 +23,6 @@ from amants import taps
 # Words
 # ------------------------------------------------------------------------------
 WORD_BITS = 18          # recombined word in, decimated word out
-GUARD_BITS = 0
 MIDDLE_BITS = 18
 FIRST_SUM_BITS = 30
 SECOND_SUM_BITS = 34
@@ -49,8 +47,6 @@ def full_taps(side, bits):
 
 FIRST = full_taps(taps.HB1, taps.HB1_BITS)
 SECOND = full_taps(taps.HB2, taps.HB2_BITS)
-FIRST_SHIFT = taps.HB1_BITS - GUARD_BITS
-SECOND_SHIFT = taps.HB2_BITS + GUARD_BITS
 SPAN = len(FIRST) + 2 * (len(SECOND) - 1)
 
 
@@ -96,7 +92,7 @@ def decimate(words):
         if index % 2 == 0:
             continue
         sum1 = sum(tap * value for tap, value in zip(first, line1))
-        v = rounded(sum1, FIRST_SHIFT)
+        v = rounded(sum1, taps.HB1_BITS)
         overflows += (not fits(sum1, FIRST_SUM_BITS)) + (not fits(v, MIDDLE_BITS))
         middle_peak = max(middle_peak, abs(v))
         line2 = [v] + line2[:-1]
@@ -104,16 +100,21 @@ def decimate(words):
         if middle % 2 == 1:
             continue
         sum2 = sum(tap * value for tap, value in zip(second, line2))
-        y = rounded(sum2, SECOND_SHIFT)
+        y = rounded(sum2, taps.HB2_BITS)
         overflows += (not fits(sum2, SECOND_SUM_BITS)) + (not fits(y, WORD_BITS))
         out.append(y)
     return Decimated(np.array(out, dtype=np.int64), overflows, middle_peak)
 
 
+def last_words(outputs):
+    """The word that completes each of the first outputs decimated words."""
+    return FACTOR * np.arange(outputs) + FACTOR - 1
+
+
 def complete(outputs, disturbed=()):
     """Which outputs have a whole span of words after the reset with no word
     that a pin change disturbed."""
-    last_word = FACTOR * np.arange(outputs) + FACTOR - 1
+    last_word = last_words(outputs)
     first_word = last_word - (SPAN - 1)
     flags = first_word >= 0
     for word in disturbed:
@@ -152,7 +153,8 @@ def folded_bands(passband=1.25e6):
 
 def rejection_db(passband=1.25e6, points=2001):
     """Smallest attenuation over the folded bands, against the DC gain."""
-    worst = max(np.max(np.abs(response(np.linspace(low, high, points)))) for low, high in folded_bands(passband))
+    worst = max(np.max(np.abs(response(np.linspace(low, high, points))))
+                for low, high in folded_bands(passband))
     return float(-20 * np.log10(worst / abs(response(0.0)[0])))
 
 
@@ -175,15 +177,25 @@ def largest(node_taps, gain, second_max):
     return gain * np.sum(np.abs(node_taps)) + second_max * np.sum(np.abs(step))
 
 
-def extreme_codes(node_taps, sign=1):
-    """Codes Y1, C and F whose words, newest last, drive a node with taps
-    node_taps (newest first) to its largest value of the given sign. The codes
-    are one longer than the words, since each word takes two codes."""
-    node_taps = sign * np.asarray(node_taps, float)
-    step = np.diff(np.concatenate(([0.0], node_taps, [0.0])))
-    y1 = np.sign(node_taps)[::-1].astype(int)
+def node_taps(node):
+    """Taps over the words, newest first, of HB1's output ("middle") or of the
+    decimated word ("output")."""
+    if node == "middle":
+        return FIRST / 2 ** taps.HB1_BITS
+    if node == "output":
+        return impulse_response()
+    raise DecimatorError(f"no node {node!r}")
+
+
+def extreme_codes(node, sign=1, idle=FACTOR):
+    """Codes Y1, C and F whose words drive a node to its largest value of the
+    given sign at a decimated word. At least idle zero codes lead them, so
+    that the node's last word is the fourth of a group; the codes are one
+    longer than the words, since each word takes two codes."""
+    weights = sign * node_taps(node)
+    step = np.diff(np.concatenate(([0.0], weights, [0.0])))
     rising = step[::-1] > 0
-    y1 = np.concatenate(([0], y1))
-    coarse = np.where(rising, 3, 0)
-    fine = np.where(rising, 15, 0)
-    return {"y1": y1, "coarse": coarse, "fine": fine}
+    lead = idle + (-(idle + len(weights)) % FACTOR)
+    return {"y1": np.concatenate((np.zeros(lead + 1, int), np.sign(weights)[::-1].astype(int))),
+            "coarse": np.concatenate((np.zeros(lead, int), np.where(rising, 3, 0))),
+            "fine": np.concatenate((np.zeros(lead, int), np.where(rising, 15, 0)))}

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from amants import decimator, model, spectrum  # noqa: E402
-from amants.codes import VREF, words  # noqa: E402
+from amants.codes import words  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Model and records
@@ -74,7 +74,8 @@ def chain_ripple_db():
     """Largest deviation of the chain's gain, input volts to decimated word,
     from its gain at the lowest tone, plus the taps' own peak-to-peak ripple,
     since the tones can miss the taps' extremes."""
-    amplitude = VREF * 10 ** (LEVEL_DBFS / 20) * DESIGN_PIN * DESIGN_PIN / VREF
+    # full scale is +-alpha_hat beta_hat words
+    amplitude = DESIGN_PIN * DESIGN_PIN * 10 ** (LEVEL_DBFS / 20)
     gains = []
     for cycles in RIPPLE_TONES:
         _, decimated = records(LEVEL_DBFS, cycles)
@@ -87,16 +88,10 @@ def chain_ripple_db():
 def stress_streams(rng):
     """Codes and pins: the largest positive and negative middle and output
     values at each pin pair, and random codes."""
-    middle = decimator.FIRST / 2 ** decimator.taps.HB1_BITS
-    output = decimator.impulse_response()
     for alpha_pin, beta_pin in EXTREME_PINS:
-        for node in (middle, output):
+        for node in ("middle", "output"):
             for sign in (1, -1):
-                codes = decimator.extreme_codes(node, sign)
-                # lead so that the node's last word is a decimated one
-                lead = -len(node) % decimator.FACTOR + decimator.FACTOR
-                padded = {key: np.concatenate((np.zeros(lead, int), value)) for key, value in codes.items()}
-                yield padded, alpha_pin, beta_pin
+                yield decimator.extreme_codes(node, sign), alpha_pin, beta_pin
         yield {"y1": rng.integers(-1, 2, RANDOM_LENGTH), "coarse": rng.integers(0, 4, RANDOM_LENGTH),
                "fine": rng.integers(0, 16, RANDOM_LENGTH)}, alpha_pin, beta_pin
 

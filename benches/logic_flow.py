@@ -69,7 +69,7 @@ def slacks(text):
 
 
 def design_area(text):
-    """Core cell area in um^2 from the final report's log."""
+    """Standard-cell area in um^2 from the final report's log."""
     found = AREA.findall(text)
     if len(found) != 1:
         raise FlowError(f"{len(found)} design area lines in the final report, 1 expected")

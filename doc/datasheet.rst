@@ -310,8 +310,9 @@ The taps are integers written by scripts/write_taps.py, which fits each
 stage's stopband by minimax (Lawson's reweighted least squares), rounds the
 side taps so that they sum to a quarter of the scale, which makes the DC gain
 exactly one and puts a zero at the stage's Nyquist frequency, and searches
-the rounding for the deepest stopband. The taps and the response they give
-are listed below.
+the rounding for the deepest stopband. The taps and the rejection they give
+(model: computed from the integer taps by the script, as committed and as
+run in the clean-clone CI run of commit a1776dd) are listed below.
 
 =====  ============  ====  =====  =====================================  ===============  ==============
 stage  rate, MS/s    taps  scale  side taps h1, h3, h5 ...               stopband, MHz    rejection, dB
@@ -335,8 +336,10 @@ decimated word,
 
 where round adds one half and takes the floor (an arithmetic shift), and x
 and v are zero before the first word. The sums are full width, so the
-rounding at each stage's output is the only loss. The widths are given
-below.
+rounding at each stage's output is the only loss. The widths and the
+largest values (model: the bound below, reached exactly by the bit-true
+model on the streams of the decimation bench in the clean-clone CI run of
+commit a1776dd) are given below.
 
 ==================  =====  ==============================================
 node                bits   largest value, any pins (design pins)
@@ -380,7 +383,7 @@ dec_valid   output     1      one clock high when dec takes a complete word
 The decimated word has the scale of the recombined word: full scale is
 +-alpha_hat beta_hat with the pins read as integers, +-16384 at the design
 pins (an LSB of 48.83 uV), and the largest word any code stream gives is
-+-30546 at the design pins and +-104150 at any pins. Clocks are counted from
++-30546 at the design pins and +-104150 at any pins (model, section 8.2). Clocks are counted from
 the first P1D rise with reset low (line 0). Word i of the recombination is
 registered at line i + 2, and decimated word m, the one whose last input is
 word 4m + 3, at line 4m + 8. dec holds its value between strobes and reads 0

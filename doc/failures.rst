@@ -715,7 +715,7 @@ runs of 2026-12-22). Each tap is now the sum of shifts of its canonical
 signed digits, each stage keeps its two input parities in separate lines,
 and the guard bits between the stages were dropped, which leaves about
 50,000 um^2 after synthesis. With a site of cell padding the flow takes
-5.6 CPU-min.
+5.6 CPU-min (synthesis and flow runs of 2026-12-22).
 
 7.2 Unknown outputs read on every clock
 ---------------------------------------

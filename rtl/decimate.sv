@@ -20,9 +20,7 @@ module decimate
   output logic               dec_valid
 );
 
-  localparam int FIRST_SHIFT  = HB1_BITS;
-  localparam int SECOND_SHIFT = HB2_BITS;
-  localparam int SPAN         = 47;
+  localparam int SPAN = 47;
 
   // ----------------------------------------------------------------------------
   // Delay lines, newest first
@@ -60,7 +58,7 @@ module decimate
              + scaled(34'(odd1[2]) + 34'(odd1[3]), HB1_TAP1_PLUS, HB1_TAP1_MINUS)
              + scaled(34'(odd1[1]) + 34'(odd1[4]), HB1_TAP3_PLUS, HB1_TAP3_MINUS)
              + scaled(34'(odd1[0]) + 34'(odd1[5]), HB1_TAP5_PLUS, HB1_TAP5_MINUS));
-    middle_wide = (sum1 + 30'(1 <<< (FIRST_SHIFT - 1))) >>> FIRST_SHIFT;
+    middle_wide = (sum1 + 30'(1 <<< (HB1_BITS - 1))) >>> HB1_BITS;
     middle      = 18'(middle_wide);
   end
 
@@ -78,7 +76,7 @@ module decimate
          + scaled(34'(odd2[2]) + 34'(odd2[7]), HB2_TAP5_PLUS, HB2_TAP5_MINUS)
          + scaled(34'(odd2[1]) + 34'(odd2[8]), HB2_TAP7_PLUS, HB2_TAP7_MINUS)
          + scaled(34'(odd2[0]) + 34'(odd2[9]), HB2_TAP9_PLUS, HB2_TAP9_MINUS);
-    result_wide = (sum2 + 34'(1 <<< (SECOND_SHIFT - 1))) >>> SECOND_SHIFT;
+    result_wide = (sum2 + 34'(1 <<< (HB2_BITS - 1))) >>> HB2_BITS;
     result      = 18'(result_wide);
   end
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# write_cases.py   recombination test cases from the modulator
+# write_cases.py   back-end test cases from the modulator model
 # ==============================================================================
 """Writes tests/cases/*.txt, one clock a line, for the testbench of the
 recombination and the decimation filter. The expected 20 MS/s words come from
@@ -90,7 +90,8 @@ def decimated_lines(recombined, length, disturbed=()):
     result = decimator.decimate(recombined)
     complete = decimator.complete(len(result.words), disturbed)
     fields, held = [], 0
-    strobes = {decimator.FACTOR * m + decimator.FACTOR - 1 + DECIMATED_DELAY: m for m in range(len(result.words))}
+    last_words = decimator.last_words(len(result.words))
+    strobes = {int(word) + DECIMATED_DELAY: m for m, word in enumerate(last_words)}
     for line in range(length):
         m = strobes.get(line)
         flagged = m is not None and complete[m]
@@ -116,7 +117,9 @@ def stream_lines(codes, alpha_pin=DESIGN_PIN, beta_pin=DESIGN_PIN, rng=None, y1_
     else:
         # code n is weighed with the pins of line n + 1, so the word of line
         # n + 2 spans a change at line n + 1
-        for line, alpha_lines[line:], beta_lines[line:] in changes:
+        for line, alpha_new, beta_new in changes:
+            alpha_lines[line:] = alpha_new
+            beta_lines[line:] = beta_new
             disturbed.append(line - 2)
         alpha_codes = np.append(alpha_lines[1:], alpha_lines[-1])
         beta_codes = np.append(beta_lines[1:], beta_lines[-1])
@@ -168,19 +171,12 @@ PIN_CHANGES = ((300, 0x7E, 0x83), (401, 0xC0, 0x40), (502, 0x80, 0x80), (603, 0x
                (704, 0xFF, 0xFF), (705, 0x80, 0x80))
 
 
-def extreme_codes(sign, node):
+def largest_value_codes(node, sign):
     """Codes that drive the first stage's output or the decimated word to its
-    largest value of one sign, led and followed by idle codes so that the
-    value is decimated and every word that it reaches is flagged."""
-    if node == "middle":
-        taps = decimator.FIRST / 2 ** decimator.taps.HB1_BITS
-    else:
-        taps = decimator.impulse_response()
-    codes = decimator.extreme_codes(taps, sign)
-    lead = -len(taps) % decimator.FACTOR + decimator.SPAN + 1
-    idle = {"y1": 0, "coarse": 0, "fine": 0}
-    return {key: np.concatenate((np.full(lead, idle[key]), value, np.full(decimator.SPAN + 8, idle[key])))
-            for key, value in codes.items()}
+    largest value of one sign, led and followed by idle codes so that every
+    word that the value reaches is flagged."""
+    codes = decimator.extreme_codes(node, sign, idle=decimator.SPAN + 1)
+    return {key: np.concatenate((value, np.zeros(decimator.SPAN + 8, int))) for key, value in codes.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -204,7 +200,8 @@ def cases():
     for alpha_pin, beta_pin in ((DESIGN_PIN, DESIGN_PIN), (0xFF, 0xFF)):
         for node in ("middle", "output"):
             for sign in (1, -1):
-                largest += reset_lines(RESET_CYCLES) + stream_lines(extreme_codes(sign, node), alpha_pin, beta_pin)
+                codes = largest_value_codes(node, sign)
+                largest += reset_lines(RESET_CYCLES) + stream_lines(codes, alpha_pin, beta_pin)
 
     long_sine = sine_codes(-3, 37, 2048)
 

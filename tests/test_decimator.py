@@ -73,14 +73,16 @@ def test_full_scale_step_stays_in_its_widths(level):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_extreme_codes_reach_the_bound(sign):
-    node = decimator.impulse_response()
-    codes = decimator.extreme_codes(node, sign)
-    lead = -len(node) % 4 + 4
-    padded = {key: np.concatenate((np.zeros(lead, int), value)) for key, value in codes.items()}
-    out = run(words(padded["y1"], padded["coarse"], padded["fine"], 0x80, 0x80)).words
-    bound = decimator.largest(node, 0x80 * 0x80, 48 * 0x80 + 3840)
+    codes = decimator.extreme_codes("output", sign)
+    out = run(words(codes["y1"], codes["coarse"], codes["fine"], 0x80, 0x80)).words
+    bound = decimator.largest(decimator.impulse_response(), 0x80 * 0x80, 48 * 0x80 + 3840)
     assert bound == pytest.approx(30546.36, abs=0.01)
     assert out[-1] == sign * round(bound)
+
+
+def test_unknown_node_fails():
+    with pytest.raises(decimator.DecimatorError):
+        decimator.extreme_codes("input")
 
 
 def test_bound_of_a_two_tap_node():

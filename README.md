@@ -279,7 +279,8 @@ The decimation filter brought the back end's flow from about 2.4 to 5.7
 CPU-min (a flow run of 2026-12-22 on the working tree, measured with
 /usr/bin/time). Three changes of the same commits take time off the
 modulator's benches with no figure moved beyond its resolution, measured on
-an idle machine at tt: the settle benches set their 0.5 us reference on the
+an idle machine at tt (`signoff sim` runs and a model bench replay of
+2026-12-22, timed with /usr/bin/time): the settle benches set their 0.5 us reference on the
 clock source instead of parsing the netlist again (the modulator's settle
 from 64 to 55 CPU-s a corner, which also shortened its reference from 2 us,
 and the integrator's own from 72 to 66), the comparator's search covers
