@@ -14,10 +14,11 @@ Amants start-up of both OTAs from a supply ramp
 * device. The StrongARM and SR latch are left out, since the common modes do
 * not depend on a decision, and only their input gates remain as a load.
 .subckt comparator_front VDD VSS AP AN BP BN SMP SMPB SMPE SMPEB TRK TRKB VRST VBN
-XSAPN AP   SMP  BOTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAPP AP   SMPB BOTP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSANN AN   SMP  BOTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSANP AN   SMPB BOTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ params: width_a=1
+XSAPN AP   SMP  BOTP VSS sky130_fd_pr__nfet_01v8_lvt w={width_a} l=0.15 ad={0.29*width_a} as={0.29*width_a} pd={2*width_a+0.58} ps={2*width_a+0.58}
+XSAPP AP   SMPB BOTP VDD sky130_fd_pr__pfet_01v8_lvt w={2*width_a} l=0.35 ad={0.58*width_a} as={0.58*width_a} pd={4*width_a+0.58} ps={4*width_a+0.58}
+XSANN AN   SMP  BOTN VSS sky130_fd_pr__nfet_01v8_lvt w={width_a} l=0.15 ad={0.29*width_a} as={0.29*width_a} pd={2*width_a+0.58} ps={2*width_a+0.58}
+XSANP AN   SMPB BOTN VDD sky130_fd_pr__pfet_01v8_lvt w={2*width_a} l=0.35 ad={0.58*width_a} as={0.58*width_a} pd={4*width_a+0.58} ps={4*width_a+0.58}
 XSBPN BP   TRK  BOTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSBPP BP   TRKB BOTP VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSBNN BN   TRK  BOTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -95,9 +96,9 @@ XQ1H vdd 0 tp2 tm2 v1p v1n p1 p1b p1e p1eb p2 p2b vcm vbn comparator_front
 XQ1L vdd 0 tm2 tp2 v1p v1n p1 p1b p1e p1eb p2 p2b vcm vbn comparator_front
 
 * coarse: V1 in P2, the Y1 = 0 taps in P1; the tap-select gates are left out
-XC0 vdd 0 v1n v1p tp1 tm1 p2 p2b p2e p2eb p1 p1b vcm vbn comparator_front
-XC1 vdd 0 v1n v1p t0  t0  p2 p2b p2e p2eb p1 p1b vcm vbn comparator_front
-XC2 vdd 0 v1n v1p tm1 tp1 p2 p2b p2e p2eb p1 p1b vcm vbn comparator_front
+XC0 vdd 0 v1n v1p tp1 tm1 p2 p2b p2e p2eb p1 p1b vcm vbn comparator_front width_a=4
+XC1 vdd 0 v1n v1p t0  t0  p2 p2b p2e p2eb p1 p1b vcm vbn comparator_front width_a=4
+XC2 vdd 0 v1n v1p tm1 tp1 p2 p2b p2e p2eb p1 p1b vcm vbn comparator_front width_a=4
 
 * fine: taps in P1, W in P2
 XF0  vdd 0 tm7 tp7 wp wn p1 p1b p1e p1eb p2 p2b vcm vbn comparator_front

@@ -2,6 +2,7 @@
 * comparator.spice   threshold-subtracting comparator with StrongARM latch
 * ==============================================================================
 .subckt comparator VDD VSS AP AN BP BN SMP SMPB SMPE SMPEB TRK TRKB STB VRST VBN Q QB
++ params: width_a=1
 
 * ------------------------------------------------------------------------------
 * Input capacitors
@@ -9,11 +10,13 @@
 * Every switch passes 0.9 V at 1.62 V, where a standard-Vt gate is off at ss
 * and -40 C, so all are low-Vt. The p side carries the mid and upper levels.
 
-* A side, settles the tap step within P1
-XSAPN AP   SMP  BOTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSAPP AP   SMPB BOTP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSANN AN   SMP  BOTN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSANP AN   SMPB BOTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A side, settles the tap step within P1. The coarse comparators track V1 on
+* this side in P2 and take width_a = 4: at ss_cold a unit gate pair near 0.9 V
+* left V1 loaded by a tail that broke the integrator's settling.
+XSAPN AP   SMP  BOTP VSS sky130_fd_pr__nfet_01v8_lvt w={width_a} l=0.15 ad={0.29*width_a} as={0.29*width_a} pd={2*width_a+0.58} ps={2*width_a+0.58}
+XSAPP AP   SMPB BOTP VDD sky130_fd_pr__pfet_01v8_lvt w={2*width_a} l=0.35 ad={0.58*width_a} as={0.58*width_a} pd={4*width_a+0.58} ps={4*width_a+0.58}
+XSANN AN   SMP  BOTN VSS sky130_fd_pr__nfet_01v8_lvt w={width_a} l=0.15 ad={0.29*width_a} as={0.29*width_a} pd={2*width_a+0.58} ps={2*width_a+0.58}
+XSANP AN   SMPB BOTN VDD sky130_fd_pr__pfet_01v8_lvt w={2*width_a} l=0.35 ad={0.58*width_a} as={0.58*width_a} pd={4*width_a+0.58} ps={4*width_a+0.58}
 
 * B side small, because it opens as the latch fires and its charge lands on the gates
 XSBPN BP   TRK  BOTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

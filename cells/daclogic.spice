@@ -20,12 +20,15 @@ XypbP2  YPB    H      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4
 XypN    YP     YPB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XypP    YP     YPB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XyzbN1  YZB    P2     yzb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XyzbN2  yzb_1  HB     yzb_2  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XyzbN3  yzb_2  L      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XyzbP1  YZB    P2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XyzbP2  YZB    HB     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XyzbP3  YZB    L      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The zero code is decoded from Q1's held outputs ahead of P2, so its drive
+* has one series gate like the others. Its NAND is twice as strong, because
+* it drives the wide VCM gates of both DACs directly.
+Xzb     HB L   VSS VSS VDD VDD zb                sky130_fd_sc_hd__nand2_1
+Xz      zb     VSS VSS VDD VDD z                 sky130_fd_sc_hd__inv_1
+XyzbN1  YZB    P2     yzb_1  VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=8 mult=8 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XyzbN2  yzb_1  z      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=8 mult=8 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XyzbP1  YZB    P2     VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XyzbP2  YZB    z      VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XyzN    YZ     YZB    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.65  l=0.15 m=4 mult=4 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XyzP    YZ     YZB    VDD    VDD  sky130_fd_pr__pfet_01v8_hvt w=1     l=0.15 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -57,7 +57,7 @@ XC0NZN TM1 SELZ  C0BN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 XC0NZP TM1 SELZB C0BN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC0NNN TM5 SELN  C0BN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC0NNP TM5 SELNB C0BN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC0 VDD VSS V1N V1P C0BP C0BN P2 P2B P2E P2EB P1 P1B SB VCM VBN C0 C0B comparator
+XC0 VDD VSS V1N V1P C0BP C0BN P2 P2B P2E P2EB P1 P1B SB VCM VBN C0 C0B comparator width_a=4
 
 * C1: SELP +0.4 V, SELZ +0.0 V, SELN -0.4 V
 XC1PPN TM4 SELP  C1BP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -72,7 +72,7 @@ XC1NZN T0  SELZ  C1BN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 XC1NZP T0  SELZB C1BN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1NNN TM4 SELN  C1BN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC1NNP TM4 SELNB C1BN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC1 VDD VSS V1N V1P C1BP C1BN P2 P2B P2E P2EB P1 P1B SB VCM VBN C1 C1B comparator
+XC1 VDD VSS V1N V1P C1BP C1BN P2 P2B P2E P2EB P1 P1B SB VCM VBN C1 C1B comparator width_a=4
 
 * C2: SELP +0.5 V, SELZ +0.1 V, SELN -0.3 V
 XC2PPN TM5 SELP  C2BP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -87,6 +87,6 @@ XC2NZN TP1 SELZ  C2BN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0
 XC2NZP TP1 SELZB C2BN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2NNN TM3 SELN  C2BN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XC2NNP TM3 SELNB C2BN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC2 VDD VSS V1N V1P C2BP C2BN P2 P2B P2E P2EB P1 P1B SB VCM VBN C2 C2B comparator
+XC2 VDD VSS V1N V1P C2BP C2BN P2 P2B P2E P2EB P1 P1B SB VCM VBN C2 C2B comparator width_a=4
 
 .ends

@@ -40,16 +40,18 @@ XTSP TSP P2E SUMN VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.
 XTSN TSN P2E SUMP VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Three-level DAC in P2, P side. The VCM pair is low-Vt: at ss, -40 C and
-* 1.62 V a regular-Vt pair passing 0.9 V is nearly off.
+* 1.62 V a regular-Vt pair passing 0.9 V is nearly off, and the low-Vt NMOS
+* still passes little, so the PMOS carries it and is twice the width of the
+* VREFP switch.
 XDPU BSP YPB VREFP VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XDPZN BSP YZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XDPZP BSP YZB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XDPZP BSP YZB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XDPD BSP YN VREFN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * three-level DAC in P2, N side takes the opposite reference
 XDNU BSN YNB VREFP VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XDNZN BSN YZ VCM VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XDNZP BSN YZB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XDNZP BSN YZB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XDND BSN YP VREFN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * integrating capacitors, top plate on the summing node

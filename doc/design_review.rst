@@ -402,6 +402,13 @@ V1, input and Y1. Figures in the last column are from the runs they name.
      - ``tests/test_model.py`` (a curved stage 1 shows in its line alone;
        offsets and units of one seed uncorrelated over 1,000 seeds); model
        bench budget.
+   * - G11
+     - A full-scale input followed by Y1 = 0 settles to 0.086 % at ss_cold:
+       the coarse comparators track V1 through weak mid-rail gates.
+     - serious
+     - Coarse V1 switches four times wider, zero drive decoded before P2,
+       VCM PMOS doubled.
+     - Both settle benches, both steps, every corner.
 
 6. Findings of the review of the decimation filter's plan
 ==========================================================

@@ -531,6 +531,31 @@ unity crossing prints 0. The separate operating point before each AC
 analysis took 95 % of the bench's time and is gone, since the AC analysis
 finds its own.
 
+4.13 Zero-level settling short at ss_cold
+-----------------------------------------
+The settling benches took only the full-scale input against Y1 = -1, with
+the DAC switch gates tied to P2. Driven through the DAC logic as in the
+modulator, with Q1 held at the zero code, the same input took V1 from
+-0.4 V to 0 V and settled to 0.086 % at ss_cold against 0.05 % (Y1 = -1
+read 0.010 %). Three parts made the tail. The zero drive came through a
+three-input NAND, so YZB fell 0.8 ns and YZ rose 1.7 ns after P2E. The
+low-Vt PMOS passing VCM to a bottom plate had 820 ohm at 0.9 V, and its
+NMOS partner 9.4 kohm. The largest part was the coarse comparators, which
+track V1 in P2 through unit low-Vt pairs of about 12 kohm at 0.9 V: with an
+ideal 10 ohm VCM switch the step still read 0.049 %, and with the flash's
+V1 inputs removed 0.0006 %. The same step ending at +0.4 V, where those
+pairs conduct well, read 0.036 %.
+
+The zero code is now decoded from Q1's held outputs ahead of P2, and its
+P2 gate is a two-input NAND of twice the strength. The VCM PMOS is 60 um a
+side, and the coarse comparators' V1 switches are four times wider
+(``width_a = 4``). The worse of the two steps reads 0.026 % at ss_cold on
+the extraction. In schematic runs at ss_cold (2026-12-23), twice to four
+times the VCM pair with the stronger drive gave 0.052 to 0.058 %, the
+coarse switches four times wider alone 0.044 %, and the coarse reset
+switches widened with them 0.011 % for the zero step but 0.037 % for the
+Y1 = -1 step.
+
 5. Layout
 =========
 

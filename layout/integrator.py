@@ -102,13 +102,13 @@ DAC = {
     "P": """
 XDPU   p    30  0.15  1  BSP   YPB   VREFP VDD
 XDPZN  nlvt 15  0.15  1  BSP   YZ    VCM   VSS
-XDPZP  plvt 30  0.35  1  BSP   YZB   VCM   VDD
+XDPZP  plvt 60  0.35  1  BSP   YZB   VCM   VDD
 XDPD   n    15  0.15  1  BSP   YN    VREFN VSS
 """,
     "N": """
 XDNU   p    30  0.15  1  BSN   YNB   VREFP VDD
 XDNZN  nlvt 15  0.15  1  BSN   YZ    VCM   VSS
-XDNZP  plvt 30  0.35  1  BSN   YZB   VCM   VDD
+XDNZP  plvt 60  0.35  1  BSN   YZB   VCM   VDD
 XDND   n    15  0.15  1  BSN   YP    VREFN VSS
 """,
 }
