@@ -57,13 +57,18 @@ INP, INN       input      0.9 V common mode, +-0.8 V differential full scale
 VREFP, VREFN   reference  1.3 V and 0.5 V, decoupled on the board
 VCM            reference  0.9 V, output common mode and DAC zero
 VCMI           reference  0.6 V, OTA input common mode
-IBIAS          input      20 uA into the pin
+IBIAS          input      20 uA from a current source whose compliance reaches above VDD (see below)
 CLK            input      20 MHz, 50 % duty cycle
 Y1D1, Y1D0     output     first-stage code, thermometer (Y1 = Y1D0 + Y1D1 - 1)
 C2..C0         output     coarse code, thermometer (C = number of ones)
 F14..F0        output     fine code, thermometer (F = number of ones)
 P1D            output     capture clock; Y1D, C and F are read together at its rise
 =============  =========  ==========================================================
+
+The IBIAS pin is two stacked NMOS diodes. With 20 uA it sits at 1.68 V at
+tt and ss_hot and at 1.77 V at ss_cold (operating points of the settle
+bench, run of 2026-12-23), above a 1.62 V supply at the slow corners, so a
+source on VDD, such as a PMOS mirror, cannot bias the macro.
 
 3. Operating conditions
 =======================
@@ -93,7 +98,7 @@ estimate spreads over about 15 dB with the record's phase even for an ideal
 modulator, so that row only shows that the second stage cancels E1.
 
 The tables below were written by doc/tables.py from the sign-off run folder
-of the clean-clone CI run of commit 52b4a72 on 2026-12-22, whose run of the
+of the make signoff run of 2026-12-23 on commit 9f6a66a, whose run of the
 modulator's configuration ended SIGNOFF OPEN with only rows of the pending
 list failing. The source column marks each row model, schematic or
 extraction (RTL for the logic's bench). The transfer_mismatch row's 20
@@ -116,13 +121,13 @@ is not resolved and can read negative; the table in section 4 gives both.
 Stage 1's pole and output cubic share one line, because the block fit
 entangles them.
 
-In the run of section 4 the total is 203 uV at tt and 211 to 224 uV at the
+In the run of section 4 the total is 201 uV at tt and 211 to 227 uV at the
 other corners, against the 250 uV that 64 dB allows at -3 dBFS. The
 quantization error of the ideal model is 173 uV, comparator offsets drawn at
-the specification's 15 mV add 92 uV, and thermal noise adds 69 to 93 uV
+the specification's 15 mV add 92 uV, and thermal noise adds 65 to 86 uV
 (ff_cold's noise is taken at 85 C, see section 6). The stage-2 short
-transfer reads 95 uV at ss_cold and 65 uV at ss_hot, and every other line
-is below 50 uV, most of them within their resolution.
+transfer reads 92 uV at ss_cold and 69 uV at ss_hot, and every other line
+is below 53 uV, most of them within their resolution.
 
 The specification asks two questions of the slow corners, which the model
 bench answers from its own block runs.
@@ -476,22 +481,21 @@ The first integrator's layout is shown below.
 The items below stand in the project's pending list with their analysis.
 Their figures are from the run of section 4, except the run time, which is
 from the clean-clone CI run of commit a1776dd, and start-up at the
-crossings, which is from ``make crossings`` on the circuits of commit
-52b4a72, run on 2026-12-22.
+crossings, which is from ``make crossings`` on commit 9f6a66a, run on
+2026-12-23.
 
 ==================  ==========================================================
 item                state
 ==================  ==========================================================
-transfer            stage-2 transfer 0.60 to 1.44 % against 0.5 % (schematic)
-transfer_mismatch   0.20 to 6.45 % over 20 mismatch samples against 0.5 %
+transfer            stage-2 transfer 0.61 to 1.46 % against 0.5 % (schematic)
+transfer_mismatch   0.18 to 6.44 % over 20 mismatch samples against 0.5 %
                     (schematic)
 whole run time      CI takes 28 minutes on 8 cores and 149 CPU-min in all
                     (clean-clone CI run of commit a1776dd)
 residue margin      the review's 0.8 LSB design target for the residue row
-                    is missed at ss_cold (0.961 LSB, limit 1; extraction;
-                    0.865 in the clean-clone run of commit e2f7b83)
-startup_crossings   outside CI, start-up reads 3.50 us at the crossings
-                    ss_cold_nom and ss_rc_low, on OTA1's common mode
+                    is missed at ss_cold (0.861 LSB, limit 1; extraction)
+startup_crossings   outside CI, start-up reads 2.05 and 3.50 us at the
+                    crossings ss_cold_nom and ss_rc_low, on OTA1's common mode
                     (extraction; Amants corner crossings, 'Misses')
 ==================  ==========================================================
 

@@ -53,7 +53,7 @@ The top cell `amants` has the following ports.
 | VREFP, VREFN | reference | 1.3 V, 0.5 V |
 | VCM | reference | 0.9 V, output common mode and DAC zero |
 | VCMI | reference | 0.6 V, OTA input common mode |
-| IBIAS | input | 20 µA into the pin |
+| IBIAS | input | 20 µA from a current source whose compliance reaches above VDD. The pin sits at 1.68 V at tt and 1.77 V at ss_cold, above a 1.62 V supply at the slow corners, so a source on VDD, such as a PMOS mirror, cannot bias the macro |
 | CLK | input | 20 MHz, 50 % |
 | Y1D1, Y1D0 | output | first-stage code, thermometer |
 | C2..C0 | output | coarse code, thermometer |
@@ -67,24 +67,22 @@ its valid; its ports and timing are in the datasheet, sections 7 and 8.
 
 ## 3. Results
 
-The figures below come from the run of `bash .ci/run` on commit a1776dd in a
-clean clone with an empty HOME and `../shared` beside it, which ended exit 0
-in 28 min 25 s and 148.9 CPU-min (user 8,815 s, system 121 s) on 8 cores. Its
-`signoff run signoff/amants.toml` ended `SIGNOFF OPEN`, with only the transfer
-and transfer_mismatch rows failing (both in `signoff/pending`), the lock check
-passed and all four planted faults caught, and its `signoff run
-signoff/integrator.toml` ended `SIGNOFF PASS`. The circuits are those of the
-earlier runs of commits 52b4a72 and e2f7b83; the settle benches now take a
-0.5 µs settled reference without a second parse, which moved their figures by less
-than 0.001 % against the row's 0.05 %, and the fine codes move between runs
-within their known spread (design failures, 'Fine codes depend on the charge
-tolerance'). The peak SNDR and the power off tt are read from the same run's
-model and whole benches, where they are printed but not judged. The datasheet
-(`doc/datasheet.rst`) gives every row of the earlier run of 52b4a72 with its
-source, the error budget and the model's parameters at each corner, and the
-decimation filter's figures from this run. A second clean-clone run, of commit
-c39ba18 (documents only after a1776dd), ended exit 0 in 28 min 23 s and
-150.0 CPU-min with the same verdicts and every figure the same.
+The figures below come from `make signoff` on the tree of commit 9f6a66a,
+run on 2026-12-23, whose `signoff run signoff/amants.toml` ended `SIGNOFF
+OPEN`, with only the transfer and transfer_mismatch rows failing (both in
+`signoff/pending`), the lock check passed and all four planted faults
+caught, and whose `signoff run signoff/integrator.toml` ended `SIGNOFF
+PASS`. The settling rows are the worse of two full-scale steps, V1 from
+-0.4 V to +0.4 V with Y1 = -1 and from -0.4 V to 0 V with Y1 = 0, with the
+DAC switches driven by the DAC logic. The model's SNDR keeps 0.11 dB over
+its limit at ss_cold. The peak SNDR and the power off tt are read from the
+model and whole benches of the earlier clean-clone run of commit a1776dd,
+where they are printed but not judged, and the fine codes move between runs
+within their known spread (design failures, 'Fine codes depend on the
+charge tolerance'). The datasheet (`doc/datasheet.rst`) gives every row of
+the run of 52b4a72 with its source, the error budget and the model's
+parameters at each corner, and the decimation filter's figures from the
+run of a1776dd.
 In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
 Magic with its parallel fingers joined; those rows are marked extracted. The
@@ -101,28 +99,28 @@ whose power row is judged at tt alone.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.32 | 64.95 | 64.47 | 65.08 | met |
+| SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.53 | 64.70 | 64.11 | 65.23 | met |
 | peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 69.04 | 68.01 | 68.39 | 68.70 | met |
-| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.42 | 0.98 | 0.57 | 0.50 | met |
-| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 64.9 | 55.8 | 61.8 | 52.7 | met |
-| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.526 | 0.595 | 0.865 | 0.525 | met |
+| model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.45 | 0.99 | 0.57 | 0.50 | met |
+| SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 56.6 | 61.2 | 57.6 | 61.1 | met |
+| fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.558 | 0.564 | 0.861 | 0.518 | met |
 | Q1 and coarse decisions over 30 mV wrong, count (whole, extracted, project row) | 0 | 0 | 0 | 0 | 0 | met |
 | power, mW (whole, extracted) | ≤ 10 at tt | 9.65 | 8.08 | 7.69 | 11.55 | met |
-| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0156 | 0.0089 | 0.0098 | 0.0027 | met |
-| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0156 | 0.0089 | 0.0098 | 0.0027 | met |
-| OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 68.5 | 66.9 | 62.2 | 64.6 | met |
+| integrator settling error, % (settle, extracted) | ≤ 0.05 | 0.0172 | 0.0293 | 0.0256 | 0.0067 | met |
+| integrator settling error, % (integrator's own sign-off, Magic's extraction unjoined) | ≤ 0.05 | 0.0171 | 0.0295 | 0.0258 | 0.0063 | met |
+| OTA1 phase margin, lower phase, ° (stab, extracted) | ≥ 60 | 68.6 | 67.0 | 62.3 | 64.7 | met |
 | OTA2 phase margin, lower phase, ° (stab) | ≥ 60 | 69.1 | 71.8 | 67.4 | 66.9 | met |
-| CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 75.8 | 74.5 | 73.6 | 86.4 | met |
+| CMFB1 phase margin, ° (stab, extracted) | ≥ 45 | 75.7 | 74.3 | 73.4 | 86.3 | met |
 | CMFB2 phase margin, ° (stab) | ≥ 45 | 68.9 | 68.4 | 62.0 | 68.2 | met |
-| input-referred noise in band at 85 °C, µVrms (noise, extracted, estimate from .noise and kT/C) | ≤ 90 | 73.0 | 64.4 | 64.4 | 81.2 | met |
+| input-referred noise in band at 85 °C, µVrms (noise, extracted, estimate from .noise and kT/C) | ≤ 90 | 73.3 | 65.6 | 65.6 | 81.3 | met |
 | both OTA common modes held within 20 mV of VCM after, µs (startup, extracted) | ≤ 2 | 1.80 | 1.90 | 2.00 | 1.80 | met |
-| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.60 | 1.35 | 1.44 | 0.74 | missed |
-| stage-2 transfer error, 20 mismatch samples at ff, 85 °C, 1.62 V, % (xfer, project row) | ≤ 0.5 | | | | 0.20 to 6.45 | missed |
+| stage-2 transfer error, % (xfer, project row) | ≤ 0.5 | 0.61 | 1.38 | 1.46 | 0.74 | missed |
+| stage-2 transfer error, 20 mismatch samples at ff, 85 °C, 1.62 V, % (xfer, project row) | ≤ 0.5 | | | | 0.18 to 6.44 | missed |
 | OTA1 open-loop gain, dB (gain, project row) | ≥ 66 | 72.3 | 69.4 | 72.3 | 73.3 | met |
 | OTA2 open-loop gain, dB (gain, project row) | ≥ 66 | 73.0 | 72.8 | 73.6 | 72.2 | met |
 | input switch HD3, full scale, dBc (bootlin, project row) | ≤ -80 | -106.9 | -106.7 | -111.5 | -96.9 | met |
 | smallest clock gap, ns (clocks, project row) | ≥ 0.5 | 1.25 | 1.74 | 1.80 | 0.84 | met |
-| comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.35 | 4.01 | 4.04 | 4.77 | met |
+| comparator offset sigma, 40 samples, mV (comp) | ≤ 15 | 4.86 | 4.26 | 4.25 | 5.55 | met |
 
 The recombination logic's rows have no process corner; they were printed by
 the same run.
@@ -295,6 +293,13 @@ flow's 3.3, so by these measurements the decimation filter adds about
 CPU-min between the clean-clone runs of e2f7b83 and a1776dd, a fall that
 lies within the spread of the whole runs between CI runs (82.1 against
 88.4 minutes).
+
+Since commit 9f6a66a each settle bench runs two full-scale steps, each with
+its own settled reference, through the DAC logic: at ss_cold the
+modulator's took 98 CPU-s against 42 before and the drawn integrator's 164
+against 90 (signoff sim runs of 2026-12-23, one at a time on an idle
+machine), about 8 CPU-min more a run, and no cut elsewhere that keeps the
+figures was found; `signoff/pending` records it under the run time.
 
 The stability and settle benches are over their aims in this run; all
 together the run stays within the 220 CPU-min of the aim.
