@@ -480,7 +480,7 @@ The first integrator's layout is shown below.
 
 The items below stand in the project's pending list with their analysis.
 Their figures are from the run of section 4, except the run time, which is
-from the clean-clone CI run of commit a1776dd, and start-up at the
+from the clean-clone CI run of commit 9f6a66a, and start-up at the
 crossings, which is from ``make crossings`` on commit 9f6a66a, run on
 2026-12-23.
 
@@ -490,8 +490,8 @@ item                state
 transfer            stage-2 transfer 0.61 to 1.46 % against 0.5 % (schematic)
 transfer_mismatch   0.18 to 6.44 % over 20 mismatch samples against 0.5 %
                     (schematic)
-whole run time      CI takes 28 minutes on 8 cores and 149 CPU-min in all
-                    (clean-clone CI run of commit a1776dd)
+whole run time      CI takes 22 minutes on 8 cores and 113 CPU-min in all
+                    (clean-clone CI run of commit 9f6a66a)
 residue margin      the review's 0.8 LSB design target for the residue row
                     is missed at ss_cold (0.861 LSB, limit 1; extraction)
 startup_crossings   outside CI, start-up reads 2.05 and 3.50 us at the

@@ -76,13 +76,16 @@ PASS`. The settling rows are the worse of two full-scale steps, V1 from
 -0.4 V to +0.4 V with Y1 = -1 and from -0.4 V to 0 V with Y1 = 0, with the
 DAC switches driven by the DAC logic. The model's SNDR keeps 0.11 dB over
 its limit at ss_cold. The peak SNDR and the power off tt are read from the
-model and whole benches of the earlier clean-clone run of commit a1776dd,
-where they are printed but not judged, and the fine codes move between runs
+model and whole benches of the same run, where they are printed but not
+judged, and the fine codes move between runs
 within their known spread (design failures, 'Fine codes depend on the
 charge tolerance'). The datasheet (`doc/datasheet.rst`) gives every row of
 the run of 52b4a72 with its source, the error budget and the model's
 parameters at each corner, and the decimation filter's figures from the
-run of a1776dd.
+run of a1776dd. The clean-clone CI run of commit 9f6a66a (`bash .ci/run`
+with an empty HOME and `../shared` beside it) ended exit 0 in 21 min 50 s
+and 113.4 CPU-min (user 6,703 s, system 100 s) on 8 cores, with the same
+verdicts.
 In the whole, settle, stab,
 noise and startup benches the integrator is the drawn layout's extraction by
 Magic with its parallel fingers joined; those rows are marked extracted. The
@@ -100,7 +103,7 @@ whose power row is judged at tt alone.
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | SNDR at -3 dBFS, dB (model, worst of 5 draws) | ≥ 64 | 65.53 | 64.70 | 64.11 | 65.23 | met |
-| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 69.04 | 68.01 | 68.39 | 68.70 | met |
+| peak SNDR, dB (model, stretch row) | ≥ 67 at tt | 69.36 | 67.91 | 68.39 | 68.82 | met |
 | model against transistors, % of FS (whole, extracted) | ≤ 2 | 0.45 | 0.99 | 0.57 | 0.50 | met |
 | SNDR of the 128-sample record, dB (whole, extracted) | ≥ 52 at tt, ≥ 48 | 56.6 | 61.2 | 57.6 | 61.1 | met |
 | fine code against its residue, LSB (whole, extracted) | ≤ 1 | 0.558 | 0.564 | 0.861 | 0.518 | met |
@@ -245,11 +248,14 @@ curves from its model.
 
 ## 5. Run time
 
-The clean-clone CI run of commit a1776dd (`/usr/bin/time -v bash .ci/run` on
-8 cores, empty HOME) took 28 min 25 s of wall time and 148.9 CPU-min (user
-8,815 s, system 121 s). A 2-core machine would need about 75 minutes for
+The clean-clone CI run of commit 9f6a66a (`/usr/bin/time -v bash .ci/run` on
+8 cores, empty HOME) took 21 min 50 s of wall time and 113.4 CPU-min (user
+6,703 s, system 100 s). A 2-core machine would need about 57 minutes for
 the same work, within CI's 120 but not the specification's aim of 30
-minutes. The runs of commits 52b4a72 and e2f7b83, before the decimation
+minutes. The run of commit a1776dd took 28 min 25 s and 148.9 CPU-min (user
+8,815 s, system 121 s); the fall lies within the spread of this machine's
+runs, whose settle benches now cost more (below), and is not counted as a
+saving. The runs of commits 52b4a72 and e2f7b83, before the decimation
 filter, took 33 min 31 s and 30 min 0 s, and 168.5 and 153.6 CPU-min; the
 earlier runs of commits 67875a6, ca65c7f and 70c4197 (before OTA2's loads
 and its new common-mode loop) took 26 to 35 minutes and 135 to 180 CPU-min.
